@@ -1,0 +1,28 @@
+* filter in its application: mixer model behind 1 kohm, adc load, digital pins through 1 kohm
+
+.param code=6
+
+vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
+vcm0 vcm0 0 {vdd/2}
+rcm vcm0 vcm 10
+
+* 10 uA reference through a pfet mirror, so that iref never rises above vdd
+iref0 pref 0 10u
+xpm1 pref pref vddb vddb sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpm2 iref pref vddb vddb sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+ren en0 en 1k
+
+* trim code
+vt3 t3d 0 {vdd*floor(code/8)}
+vt2 t2d 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 t1d 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 t0d 0 {vdd*(code-2*floor(code/2))}
+rt3 t3d trim3 1k
+rt2 t2d trim2 1k
+rt1 t1d trim1 1k
+rt0 t0d trim0 1k
+
+rin src inp 1k
+xdut inp out vcm iref en trim3 trim2 trim1 trim0 vdd 0 bluebiquad
+cadc out 0 2p

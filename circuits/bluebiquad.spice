@@ -1,0 +1,32 @@
+* bluebiquad, one channel of the dxccii low-pass biquad
+
+.subckt bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 vdd vss
+
+xbias iref en bsink1 btail1 bsink2 btail2 vdd vss bias
+
+* first lossy integrator: xp follower, zp into n1
+xu1 inp xp1 xn1 n1 vcm vcm bsink1 btail1 vdd vss dxccii
+* second: inverting xn follower, zn into out
+xu2 n1 xp2 xn2 vcm out vcm bsink2 btail2 vdd vss dxccii
+
+* 20 kohm res_high_po, one geometry for every R so that the ratios track
+xr4 xp1 vcm vss sky130_fd_pr__res_high_po w=1.41 l=85.64
+xr2 n1 vcm vss sky130_fd_pr__res_high_po w=1.41 l=85.64
+xr5 xn2 vcm vss sky130_fd_pr__res_high_po w=1.41 l=85.64
+xr3 out vcm vss sky130_fd_pr__res_high_po w=1.41 l=85.64
+* dummy loads keep the unused followers closed
+xrd1 xn1 vcm vss sky130_fd_pr__res_high_po w=1.41 l=85.64
+xrd2 xp2 vcm vss sky130_fd_pr__res_high_po w=1.41 l=85.64
+
+* fixed part of each node, sized so that code 0 is 0.71 of the nominal 7.96 pF
+* out carries 2 pF less because the adc load makes it up
+xc2 n1 vss sky130_fd_pr__cap_mim_m3_1 w=51.84 l=51.84
+xc3 out vss sky130_fd_pr__cap_mim_m3_1 w=41.49 l=41.49
+xb2 n1 trim3 trim2 trim1 trim0 vss trim_bank
+xb3 out trim3 trim2 trim1 trim0 vss trim_bank
+
+* estimated wiring of the bank top plates
+cwn1 n1 vss 30f
+cwout out vss 30f
+
+.ends bluebiquad

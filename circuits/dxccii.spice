@@ -1,0 +1,48 @@
+* dual-X second-generation current conveyor
+
+.subckt dxccii y xp xn zp zn vcm bsink btail vdd vss
+
+* xp follower input pair, body tied to the tail in its own p-well
+xm1 dp xp tp tp sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm2 op y tp tp sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* low-overdrive tail, saturated down to 0.13 V at ss_cold
+xm3 tp btail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* load at half the output-stage density, so the loop settles with no systematic offset
+xm4 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm5 op dp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* compensation to the output device's source rail, so X carries no Miller capacitance
+xcp cp vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xrp op cp vss sky130_fd_pr__res_high_po w=1.41 l=8
+
+* xp output stage and zp copy, identical devices so that output conductances cancel
+xm6 xp op vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm7 xp bsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm8 zp op vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm9 zp bsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* xn follower: differential difference pairs (y, vcm) and (xn, vcm)
+xm10 dn y ta ta sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm11 on vcm ta ta sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm12 dn xn tb tb sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm13 on vcm tb tb sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm14 ta btail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm15 tb btail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* both pairs load each side, 10 uA a side
+xm16 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm17 on dn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcn cn vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xrn on cn vss sky130_fd_pr__res_high_po w=1.41 l=8
+
+* xn output stage and zn copy
+xm18 xn on vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm19 xn bsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm20 zn on vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm21 zn bsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* estimated wiring
+cwxp xp vss 20f
+cwxn xn vss 20f
+cwzp zp vss 20f
+cwzn zn vss 20f
+
+.ends dxccii

@@ -1,0 +1,42 @@
+* binary-weighted 4-bit mim bank
+
+.subckt trim_bank top b3 b2 b1 b0 vss
+
+* unit 0.34 pF, one instance each so that every unit draws its own mismatch
+* switch widths scale with the bit, about 170 ohm for the msb (zero near 350 MHz)
+
+* bit 3
+xc3_0 top p3 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xc3_1 top p3 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xc3_2 top p3 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xc3_3 top p3 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xc3_4 top p3 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xc3_5 top p3 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xc3_6 top p3 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xc3_7 top p3 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xs3 p3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bit 2
+xc2_0 top p2 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xc2_1 top p2 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xc2_2 top p2 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xc2_3 top p2 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xs2 p2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* bit 1
+xc1_0 top p1 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xc1_1 top p1 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xs1 p1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bit 0
+xc0_0 top p0 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
+xs0 p0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* estimated bottom-plate and switch wiring, about 6 fF a unit
+* with a switch open this is what the bank adds, in series with the unit
+cwp3 p3 vss 50f
+cwp2 p2 vss 26f
+cwp1 p1 vss 14f
+cwp0 p0 vss 8f
+
+.ends trim_bank

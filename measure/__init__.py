@@ -1,0 +1,3 @@
+from . import response, spectrum, trim, wrdata
+
+__all__ = ["response", "spectrum", "trim", "wrdata"]
