@@ -108,7 +108,7 @@ def bench_noise():
     if "" not in totals:
         raise BenchFailed("the noise run printed no onoise_total")
     devices = {name.lstrip("_"): value for name, value in totals.items()
-               if name and not name.endswith(("_thermal", "_1overf", "_shot", "_id", "_rd", "_rs"))}
+               if name and not re.search(r"[._](thermal|1overf|shot|id|rd|rs)$", name)}
     print("largest contributors (uVrms):")
     for name, value in sorted(devices.items(), key=lambda pair: -pair[1])[:8]:
         print(f"  {name} {value * 1e6:.2f}")

@@ -1,6 +1,6 @@
 * bias network with enable
 
-.subckt bias iref en bsink1 btail1 bsink2 btail2 vdd vss
+.subckt bias iref en bsink1 btail1 bcas1 bsink2 btail2 bcas2 vdd vss
 
 * reference diode, sink density, with its enable switch at the source
 xm1 iref iref sref vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -15,6 +15,8 @@ xm4 bsink1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps
 xm5 btail1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm6 bsink2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm7 btail2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm12 bcas1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm13 bcas2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * line diodes at half the conveyor devices' width and current
 * the switches sit at the sources because a drain-side nfet has too little gate drive at ss_cold
@@ -27,10 +29,18 @@ xs10 s10 en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps
 xm11 btail2 btail2 s11 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xs11 s11 en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* cascode lines: a narrow diode sits one cascode vgs plus about 0.12 V above vss
+xm14 bcas1 bcas1 s14 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs14 s14 en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm15 bcas2 bcas2 s15 vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs15 s15 en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * 2 Mohm pull-downs hold every line at vss while en is low
 xr1 bsink1 vss vss sky130_fd_pr__res_high_po w=0.35 l=2150
 xr2 btail1 vss vss sky130_fd_pr__res_high_po w=0.35 l=2150
 xr3 bsink2 vss vss sky130_fd_pr__res_high_po w=0.35 l=2150
 xr4 btail2 vss vss sky130_fd_pr__res_high_po w=0.35 l=2150
+xr5 bcas1 vss vss sky130_fd_pr__res_high_po w=0.35 l=2150
+xr6 bcas2 vss vss sky130_fd_pr__res_high_po w=0.35 l=2150
 
 .ends bias

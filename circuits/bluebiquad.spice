@@ -2,12 +2,12 @@
 
 .subckt bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 vdd vss
 
-xbias iref en bsink1 btail1 bsink2 btail2 vdd vss bias
+xbias iref en bsink1 btail1 bcas1 bsink2 btail2 bcas2 vdd vss bias
 
 * first lossy integrator: xp follower, zp into n1
-xu1 inp xp1 xn1 n1 vcm vcm bsink1 btail1 vdd vss dxccii
+xu1 inp xp1 xn1 n1 vcm vcm bsink1 btail1 bcas1 vdd vss dxccii
 * second: inverting xn follower, zn into out
-xu2 n1 xp2 xn2 vcm out vcm bsink2 btail2 vdd vss dxccii
+xu2 n1 xp2 xn2 vcm out vcm bsink2 btail2 bcas2 vdd vss dxccii
 
 * 20 kohm res_high_po, one geometry for every R so that the ratios track
 xr4 xp1 vcm vss sky130_fd_pr__res_high_po w=1.41 l=85.64

@@ -1,6 +1,6 @@
 * dual-X second-generation current conveyor
 
-.subckt dxccii y xp xn zp zn vcm bsink btail vdd vss
+.subckt dxccii y xp xn zp zn vcm bsink btail bcas vdd vss
 
 * xp follower input pair, body tied to the tail in its own p-well
 xm1 dp xp tp tp sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -25,8 +25,13 @@ xm10 dn y ta ta sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm11 on vcm ta ta sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm12 dn xn tb tb sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm13 on vcm tb tb sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xm14 ta btail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm15 tb btail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* cascoded tails: the two pairs' common modes move apart by the signal, and a plain tail
+* turns that into about 1.3% of second harmonic at tt
+xm14 ca btail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm15 cb btail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* wide cascodes in weak inversion, about 0.15 V of headroom at tt
+xm22 ta bcas ca vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm23 tb bcas cb vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * both pairs load each side, 10 uA a side
 xm16 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm17 on dn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
