@@ -15,9 +15,9 @@ xcp cp vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrp op cp vss sky130_fd_pr__res_high_po w=1.41 l=8
 
 * xp output stage and zp copy, identical devices so that output conductances cancel
-xm6 xp op vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm6 xp op vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm7 xp bsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm8 zp op vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm8 zp op vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm9 zp bsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * xn follower: differential difference pairs (y, vcm) and (xn, vcm)
@@ -39,9 +39,9 @@ xcn cn vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrn on cn vss sky130_fd_pr__res_high_po w=1.41 l=8
 
 * xn output stage and zn copy
-xm18 xn on vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm18 xn on vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm19 xn bsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm20 zn on vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm20 zn on vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm21 zn bsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * estimated wiring
