@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import response, spectrum, trim, wrdata
+from measure import response, spectrum, transfer, trim, wrdata
 
 F0 = 1.0e6
 
@@ -352,3 +352,30 @@ def test_nearest_code_tie_goes_low():
 def test_nearest_code_rejects_bad_table(table):
     with pytest.raises(ValueError):
         trim.nearest_code(table)
+
+
+def test_line_deviation_of_a_parabola():
+    x = np.linspace(-0.1, 0.1, 41)
+    slope, offset, deviation = transfer.line_deviation(x, -x + 0.5 * x**2)
+    assert slope == pytest.approx(-1.0, abs=1e-9)
+    assert deviation == pytest.approx(2 / 3 * 0.5 * 0.01, rel=0.02)
+    assert offset == pytest.approx(0.5 * 0.01 / 3, rel=0.05)
+
+
+def test_line_deviation_of_a_line_is_zero():
+    x = np.linspace(-0.1, 0.1, 21)
+    assert transfer.line_deviation(x, 2 * x + 0.3)[2] == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize(
+    "x, y, message",
+    [
+        (np.arange(5.0), np.arange(4.0), "differ in shape"),
+        (np.arange(2.0), np.arange(2.0), "three points"),
+        (np.arange(5.0), np.array([0, 1, np.nan, 3, 4]), "NaN"),
+        (np.ones(5), np.arange(5.0), "does not vary"),
+    ],
+)
+def test_line_deviation_rejects_bad_input(x, y, message):
+    with pytest.raises(ValueError, match=message):
+        transfer.line_deviation(x, y)
