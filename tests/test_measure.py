@@ -358,8 +358,8 @@ def test_line_deviation_of_a_parabola():
     x = np.linspace(-0.1, 0.1, 41)
     slope, offset, deviation = transfer.line_deviation(x, -x + 0.5 * x**2)
     assert slope == pytest.approx(-1.0, abs=1e-9)
-    assert deviation == pytest.approx(2 / 3 * 0.5 * 0.01, rel=0.02)
-    assert offset == pytest.approx(0.5 * 0.01 / 3, rel=0.05)
+    assert deviation == pytest.approx(0.5 * (0.01 - np.mean(x**2)), rel=1e-6)
+    assert offset == pytest.approx(0.5 * np.mean(x**2), rel=1e-6)
 
 
 def test_line_deviation_of_a_line_is_zero():
