@@ -1,0 +1,31 @@
+CONFIG := signoff/bluebiquad.toml
+SIM := signoff sim $(CONFIG)
+
+.PHONY: all deps typical test signoff thd-mismatch cell-corners clean
+
+all: test typical
+
+# ngspice and signoff are machine tools; ngspice falls back to the distribution's package
+deps:
+	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed on this machine" >&2; exit 1; }
+	@python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+typical: deps
+	$(SIM) filter --corner tt
+
+test: deps
+	python3 -m pytest -q tests
+
+signoff: deps
+	signoff run $(CONFIG)
+
+# runs kept out of ci, recorded in doc/design_review.rst
+thd-mismatch: deps
+	$(SIM) thd --corner tt --samples 30
+
+cell-corners: deps
+	for corner in tt ss_cold ss_hot ff_cold; do $(SIM) cell --corner $$corner || exit 1; done
+
+clean:
+	rm -rf build
