@@ -3,18 +3,22 @@
 .subckt dxccii y xp xn zp zn vcm bsink btail bcas vdd vss
 
 * xp follower input pair, body tied to the tail in its own p-well
+* 20/1 keeps the pair in weak inversion for headroom, and its gate small on X
 xm1 dp xp tp tp sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2 op y tp tp sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* low-overdrive tail, saturated down to 0.13 V at ss_cold
+* low-overdrive tail on its own bias line; its drain falls to 0.13 V at ss_cold
 xm3 tp btail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* load at half the output-stage density, so the loop settles with no systematic offset
+* short loads keep the mirror pole well above the crossover
 xm4 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm5 op dp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * compensation to the output device's source rail, so X carries no Miller capacitance
+* 1.6 pF with 2.1 kohm, zero near 50 MHz
 xcp cp vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrp op cp vss sky130_fd_pr__res_high_po w=1.41 l=8
 
 * xp output stage and zp copy, identical devices so that output conductances cancel
+* 40/2 pfets because their copy mismatch is the largest offset term
+* sinks at vov near 0.5 V and l = 16 um against flicker noise
 xm6 xp op vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm7 xp bsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm8 zp op vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -29,7 +33,7 @@ xm13 on vcm tb tb sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.
 * turns that into about 1.3% of second harmonic at tt
 xm14 ca btail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm15 cb btail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* wide cascodes in weak inversion, about 0.15 V of headroom at tt
+* wide cascodes in weak inversion; at ss_cold they keep under 0.1 V
 xm22 ta bcas ca vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm23 tb bcas cb vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * both pairs load each side, 10 uA a side

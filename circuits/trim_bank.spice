@@ -2,7 +2,7 @@
 
 .subckt trim_bank top b3 b2 b1 b0 vss
 
-* unit 0.34 pF, one instance each so that every unit draws its own mismatch
+* unit 0.35 pF, one instance each so that every unit draws its own mismatch
 * switch widths scale with the bit, about 170 ohm for the msb (zero near 350 MHz)
 
 * bit 3
