@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix. Figures come from
+``signoff sim signoff/bluebiquad.toml BENCH --corner CORNER`` runs on the circuit of the time, or from
+the conveyor alone on its own loads where that is said.
+
+Follower loops near 40 degrees
+------------------------------
+
+With a 0.66 pF capacitor alone from each first-stage output to vdd, the conveyor alone on 20 kOhm loads
+showed 47 degrees of phase margin in the xp loop and 38 degrees in the xn loop at tt, with crossovers near
+37 MHz. The mirror pole and the X-node pole (20 kOhm with about 100 fF) both sit within a factor of two of
+the crossover. The capacitor was raised to 1.6 pF and a 2.1 kOhm res_high_po was put in series with it,
+which places a zero near 50 MHz. The stability bench then reads 71.6 degrees or more at every corner.
+
+Trim range short at ss_hot
+--------------------------
+
+With the bank at 0.73 to 1.36 of the nominal node capacitance, code 0 gave 1.011 MHz at ss_hot, and
+1.020 MHz once the fixed capacitors were trimmed to hit 0.73 exactly. The design review's run asks for
+more than 1.04 MHz. The cause is the followers' phase lag, which a hand estimate of the RC product at
+ss_hot puts at 5 to 7% of f0, against the 5% that the plan set aside. The bank was moved to 0.68 to 1.33, which gives 1.048 MHz at
+ss_hot code 0 and 0.945 MHz at ff_cold code 15. The price is a larger step at code 0.
+
+Node capacitance 1.5% high at code 0
+------------------------------------
+
+An AC current injected into n1 read 5.896 pF at code 0 against 5.81 pF planned, while code 15 was on
+target. The open switches and the bottom-plate wiring add about 90 fF that the first sizing left out.
+The unit and the fixed capacitors were resized from the injected-current reading, which now gives
+5.41 pF and 10.59 pF at codes 0 and 15.
+
+Second harmonic from the inverting follower's tails
+---------------------------------------------------
+
+The first thd run read 1.29% at tt. The harmonics of each node showed 0.10% at xp1 and 1.28% of second
+harmonic at xn2. The two differential pairs of the inverting follower have common modes that move apart
+by the signal, so their tail voltages swing by about 50 mV in opposite directions, and a 40/2 tail
+modulates its current by about 1% over that swing. With ideal tails in place of the devices the second
+harmonic fell to 0.03%, which confirmed the cause. Each tail got a wide cascode on a third bias line.
+
+Cascode in triode at ss_cold
+----------------------------
+
+The first cascode bias diode (2/4) set the cascode gate at 0.86 V at ss_cold, which left the cascode
+about 50 mV across it at rest, and thd read 0.51%. A 4/4 diode lowers the line by about 90 mV, and thd
+read 0.27% at ss_cold on that circuit.
+
+Offset from the copy transistors
+--------------------------------
+
+The offset bench gave 24.2 mV (mean plus three sigma of 30 samples) with 40/1 pfet output devices,
+just inside the 25 mV limit. Probing each sample split the offset into the xp follower (1.7 mV sigma),
+the zp copy (4.9 mV), the inverting follower (2.7 mV) and the zn copy (4.0 mV). The pfet output and copy
+devices were made 40/2, which brought the bench to 16.2 mV.
+
+Distortion under mismatch
+-------------------------
+
+``make thd-mismatch`` (30 fixed-seed samples at tt) gave THD from 0.37% to 4.41%, with a sigma of 1.01%.
+The inverting follower's pairs sit in weak inversion, where a pair is linear over about 35 mV, and each
+takes the whole 100 mV. The loop only cancels the two pairs' compression when they match, so a few percent
+of tail or threshold mismatch leaves a second harmonic of several percent. The plan's overdrive of 0.15 V
+does not fit the headroom at ss_cold. Three attempts with degenerated pairs, each device on its own
+cascoded tail, were simulated and set aside:
+
+#. 5 uA a device with 40 kOhm between the sources: the inverting follower's bandwidth fell from 25 to
+   6 MHz. With its capacitor cut to 0.3 pF, THD over the 30 samples fell to 0.08% to 0.43%, but code 0
+   at ss_hot still fell from 1.048 to 1.025 MHz.
+#. 10 uA a device with 20 kOhm and recompensated loops: the noise bench read 151.8 uVrms at ss_hot,
+   above the 150 uVrms limit, because the split tails' noise reaches the input through the resistor,
+   and thd read 0.86% at ss_cold.
+#. As the second, with 20/2 pfet loads to lower their noise: 148.9 uVrms at ss_hot, but the lower drain
+   voltage squeezed the cascodes and thd read 1.53% at ss_cold.
+
+The plain pairs stay in the circuit and the item stays open in signoff/pending.
+
+Hand runs with another start-up file
+------------------------------------
+
+A deck copied out of a signoff run and run by hand gave a different mismatch sample from the one that
+signoff had simulated (1.4% against 4.4% THD), because ngspice read no start-up file and so did not use
+the kit's ``ngbehavior=hsa``. Hand runs of a signoff deck must set SPICE_USERINIT_DIR to the run's
+``spice`` folder.
