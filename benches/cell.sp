@@ -2,15 +2,8 @@
 .include ../circuits/dxccii.spice
 .include ../circuits/bias.spice
 
-vdd vdd 0 {vdd}
-vbench vddb 0 {vdd}
-vcm0 vcm0 0 {vdd/2}
-rcm vcm0 vcm 10
-iref0 pref 0 10u
-xpm1 pref pref vddb vddb sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpm2 iref pref vddb vddb sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+.include supplies.spice
 ven en0 0 {vdd}
-ren en0 en 1k
 xbias iref en bsink1 btail1 bcas1 bsink2 btail2 bcas2 vdd 0 bias
 
 vy y vcm dc 0 ac 1

@@ -1,3 +1,3 @@
-from . import response, spectrum, trim, wrdata
+from . import response, samples, spectrum, transfer, trim, wrdata
 
-__all__ = ["response", "spectrum", "trim", "wrdata"]
+__all__ = ["response", "samples", "spectrum", "transfer", "trim", "wrdata"]

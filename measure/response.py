@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from .samples import paired
+
 
 def pole_frequency(freq, h):
     """Frequency where the phase of h has fallen 90 degrees from its lowest-frequency value."""
@@ -74,14 +76,7 @@ def _log_crossing(freq, curve, index, level):
 
 
 def _checked(freq, h):
-    freq = np.asarray(freq, dtype=float)
-    h = np.asarray(h, dtype=complex)
-    if freq.ndim != 1 or freq.shape != h.shape:
-        raise ValueError(f"frequency and response differ in shape: {freq.shape} and {h.shape}")
-    if len(freq) < 2:
-        raise ValueError("fewer than two frequency points")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))):
-        raise ValueError("frequency or response holds NaN or inf")
+    freq, h = paired(freq, h, "frequency", "response", 2, complex)
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise ValueError("frequency must be positive and increasing")
     return freq, h

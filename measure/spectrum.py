@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from .samples import paired
+
 POINTS_PER_PERIOD = 200
 
 
@@ -34,16 +36,8 @@ def gain_db(time, vin, vout, frequency, start):
 
 
 def _fourier(time, value, frequency, start, count):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-
     # checks
-    if time.ndim != 1 or time.shape != value.shape:
-        raise ValueError(f"time and value differ in shape: {time.shape} and {value.shape}")
-    if len(time) < 2:
-        raise ValueError("fewer than two time points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("time or value holds NaN or inf")
+    time, value = paired(time, value, "time", "value", 2)
     if np.any(np.diff(time) <= 0):
         raise ValueError("time does not increase")
     if not (math.isfinite(frequency) and frequency > 0):

@@ -371,7 +371,7 @@ def test_line_deviation_of_a_line_is_zero():
     "x, y, message",
     [
         (np.arange(5.0), np.arange(4.0), "differ in shape"),
-        (np.arange(2.0), np.arange(2.0), "three points"),
+        (np.arange(2.0), np.arange(2.0), "fewer than 3"),
         (np.arange(5.0), np.array([0, 1, np.nan, 3, 4]), "NaN"),
         (np.ones(5), np.arange(5.0), "does not vary"),
     ],
