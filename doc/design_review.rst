@@ -39,8 +39,8 @@ Figures named "signoff run" come from ``signoff run signoff/bluebiquad.toml`` on
        at 0.15 V of overdrive, which does not fit the headroom (DR9). Open under mismatch, see the last
        column.
      - thd bench at every corner (signoff run): 0.32 to 0.46%. cell bench, row dda_linearity
-       (project row, at most 1 mV): 0.37 to 0.58 mV over 200 mV of input. ``make thd-mismatch``:
-       0.37% to 4.41% over 30 samples at tt, which misses the 1% limit. Listed as thd_mismatch in
+       (project row, at most 1 mV): 0.37 to 0.58 mV over 200 mV of input. ``make thd-mismatch`` on
+       commit ba41b91: 0.37% to 4.41% over 30 samples at tt, 17 of them above the 1% limit. Listed as thd_mismatch in
        signoff/pending, with three recorded attempts in doc/failures.rst.
    * - DR3
      - With the bank at 0.77 to 1.40 of nominal, the nominal code is 5 to 6 and fixed-code benches read

@@ -58,7 +58,8 @@ devices were made 40/2, which brought the bench to 16.2 mV.
 Distortion under mismatch
 -------------------------
 
-``make thd-mismatch`` (30 fixed-seed samples at tt) gave THD from 0.37% to 4.41%, with a sigma of 1.01%.
+``make thd-mismatch`` (30 fixed-seed samples at tt, on commit ba41b91) gave THD from 0.37% to 4.41%, with a
+sigma of 1.01%. 17 of the 30 samples are above 1%.
 The inverting follower's pairs sit in weak inversion, where a pair is linear over about 35 mV, and each
 takes the whole 100 mV. The loop only cancels the two pairs' compression when they match, so a few percent
 of tail or threshold mismatch leaves a second harmonic of several percent. The plan's overdrive of 0.15 V
