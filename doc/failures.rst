@@ -75,6 +75,12 @@ cascoded tail, were simulated and set aside:
 #. As the second, with 20/2 pfet loads to lower their noise: 148.9 uVrms at ss_hot, but the lower drain
    voltage squeezed the cascodes and thd read 1.53% at ss_cold.
 
+A fourth run looked for the cause in sample 10 (4.41%). The pairs run with a static current imbalance
+there, which the pfet load mirror (1.9% between its two sides) and the tails set, so each pair sits off
+the centre of its compressed curve and the loop's correction is no longer odd. With ideal and equal tail
+currents the sample read 0.9% of second harmonic, but tails of 200/10 in place of 40/2 left the 30
+samples at 0.37% to 4.26%, still 17 above 1%, so the load mirror and the pairs matter as much.
+
 The plain pairs stay in the circuit and the item stays open in signoff/pending.
 
 Hand runs with another start-up file
