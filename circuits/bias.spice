@@ -3,6 +3,7 @@
 .subckt bias iref en bsink1 btail1 bcas1 bsink2 btail2 bcas2 vdd vss
 
 * reference diode, sink density, with its enable switch at the source
+* 10/0.5 switches drop one or two millivolts at full gate drive
 xm1 iref iref sref vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs1 sref en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

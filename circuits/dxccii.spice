@@ -24,7 +24,7 @@ xm7 xp bsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 p
 xm8 zp op vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm9 zp bsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* xn follower: differential difference pairs (y, vcm) and (xn, vcm)
+* xn follower: differential difference pairs (y, vcm) and (xn, vcm), 20/1 as on the xp side
 xm10 dn y ta ta sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm11 on vcm ta ta sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm12 dn xn tb tb sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -42,7 +42,7 @@ xm17 on dn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=
 xcn cn vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrn on cn vss sky130_fd_pr__res_high_po w=1.41 l=8
 
-* xn output stage and zn copy
+* xn output stage and zn copy, sized as on the xp side
 xm18 xn on vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm19 xn bsink vss vss sky130_fd_pr__nfet_01v8 w=6 l=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm20 zn on vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
