@@ -36,20 +36,6 @@ copy. Each unused X terminal drives a dummy 20 kOhm resistor to vcm, so no follo
 | trim_bank | circuits/trim_bank.spice | 15 unit cap_mim_m3_1 in binary groups, bottom plates switched to vss by nfets |
 | bluebiquad | circuits/bluebiquad.spice | two conveyors, bias, six 20 kOhm resistors, fixed MIM capacitors and two banks |
 
-## Ports
-
-SPICE order: `bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 vdd vss`.
-
-| port | direction | function |
-|---|---|---|
-| inp | input | filter input, centred on vcm, 100 mV peak |
-| out | output | high impedance (R3 with C3), drives the ADC sampling capacitance |
-| vcm | input | mid-rail reference from a low-impedance source; the resistor currents return into it |
-| iref | input | 10 uA sunk into an nfet diode |
-| en | input | high enables; low opens every bias branch and pulls the lines to vss |
-| trim3..trim0 | input | code 0 to 15 for both banks; a higher code adds capacitance and lowers f0 |
-| vdd, vss | supply | 1.71 to 1.89 V, and ground |
-
 ## Results
 
 Every figure below is from the schematic, simulated by `signoff run signoff/bluebiquad.toml` (the run
@@ -75,10 +61,28 @@ high R and C), ss_hot (ss, 1.71 V, 85 C, high R and C), ff_cold (ff, 1.89 V, -20
 | x_node_cap (fF, project row) | at most 150 | 105 | 109 | 108 | 103 | met |
 | dda_linearity (mV, project row) | at most 1 | 0.38 | 0.58 | 0.37 | 0.42 | met |
 
-Rows that the specification holds to extracted transistors (f0_trimmed, atten_10mhz, model_f0) are
-met here on the schematic only. The codes chosen by the production search were 6 (tt), 2 (ss_cold),
+The specification holds f0_trimmed and atten_10mhz to extracted transistors, and they are met here
+on the schematic only. The codes chosen by the production search were 6 (tt), 2 (ss_cold),
 1 (ss_hot) and 13 (ff_cold). The untrimmed f0 runs from 1.048 MHz at code 0 to 0.566 MHz at code 15 at
 ss_hot, and from 1.681 to 0.945 MHz at ff_cold.
+
+Mismatch is a weak point of this cut. Over 30 fixed-seed samples at tt (`make thd-mismatch`, kept out of
+CI) the THD runs from 0.37% to 4.41%, and 17 samples miss the 1% limit, because the inverting follower's
+input pairs are compressed at 100 mV and rely on matching to cancel it.
+
+## Ports
+
+SPICE order: `bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 vdd vss`.
+
+| port | direction | function |
+|---|---|---|
+| inp | input | filter input, centred on vcm, 100 mV peak |
+| out | output | high impedance (R3 with C3), drives the ADC sampling capacitance |
+| vcm | input | mid-rail reference from a low-impedance source; the resistor currents return into it |
+| iref | input | 10 uA sunk into an nfet diode |
+| en | input | high enables; low opens every bias branch and pulls the lines to vss |
+| trim3..trim0 | input | code 0 to 15 for both banks; a higher code adds capacitance and lowers f0 |
+| vdd, vss | supply | 1.71 to 1.89 V, and ground |
 
 ## Benches
 
