@@ -23,11 +23,11 @@ xm13 bcas2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps
 * the switches sit at the sources because a drain-side nfet has too little gate drive at ss_cold
 xm8 bsink1 bsink1 s8 vss sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs8 s8 en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm9 btail1 btail1 s9 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm9 btail1 btail1 s9 vss sky130_fd_pr__nfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xs9 s9 en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm10 bsink2 bsink2 s10 vss sky130_fd_pr__nfet_01v8 w=3 l=16 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xs10 s10 en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm11 btail2 btail2 s11 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm11 btail2 btail2 s11 vss sky130_fd_pr__nfet_01v8 w=80 l=8 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xs11 s11 en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascode lines: a narrow diode sits one cascode vgs plus about 0.12 V above vss

@@ -7,7 +7,8 @@
 xm1 dp xp tp tp sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2 op y tp tp sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * low-overdrive tail on its own bias line; its drain falls to 0.13 V at ss_cold
-xm3 tp btail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 160/8 like the inverting follower's tails, so that one line serves both
+xm3 tp btail vss vss sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * short loads keep the mirror pole well above the crossover
 xm4 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm5 op dp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -30,15 +31,19 @@ xm11 on vcm ta ta sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.
 xm12 dn xn tb tb sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm13 on vcm tb tb sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * cascoded tails: the two pairs' common modes move apart by the signal, and a plain tail
-* turns that into about 1.3% of second harmonic at tt
-xm14 ca btail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm15 cb btail vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* wide cascodes in weak inversion; at ss_cold they keep under 0.1 V
+* turns that into about 1.3% of second harmonic at tt. 160/8 for matching between the pairs
+xm14 ca btail vss vss sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xm15 cb btail vss vss sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+* wide cascodes in weak inversion; at ss_cold about 90 mV is left across them
 xm22 ta bcas ca vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm23 tb bcas cb vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * both pairs load each side, 10 uA a side
-xm16 dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm17 on dn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* the pairs are compressed at 100 mV, so a current imbalance between the sides becomes second
+* harmonic. 10 kohm in each source cuts the mirror's mismatch about threefold for 0.1 V of headroom
+xm16 dn dn ld1 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm17 on dn ld2 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xrl1 vdd ld1 vss sky130_fd_pr__res_high_po w=1.41 l=42.7
+xrl2 vdd ld2 vss sky130_fd_pr__res_high_po w=1.41 l=42.7
 xcn cn vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrn on cn vss sky130_fd_pr__res_high_po w=1.41 l=8
 
