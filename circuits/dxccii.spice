@@ -13,7 +13,7 @@ xm3 tp btail vss vss sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58
 xm4 dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm5 op dp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * compensation to the output device's source rail, so X carries no Miller capacitance
-* 1.6 pF with 2.1 kohm, zero near 50 MHz
+* 1.6 pF with 2.1 kohm, zero near 47 MHz
 xcp cp vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrp op cp vss sky130_fd_pr__res_high_po w=1.41 l=8
 
@@ -40,12 +40,14 @@ xm23 tb bcas cb vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps
 * both pairs load each side, 10 uA a side
 * the pairs are compressed at 100 mV, so a current imbalance between the sides becomes second
 * harmonic. 10 kohm in each source cuts the mirror's mismatch about threefold for 0.1 V of headroom
-xm16 dn dn ld1 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm17 on dn ld2 vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 60/1.5 loads halve it again, at the cost of a lower mirror pole
+xm16 dn dn ld1 vdd sky130_fd_pr__pfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xm17 on dn ld2 vdd sky130_fd_pr__pfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xrl1 vdd ld1 vss sky130_fd_pr__res_high_po w=1.41 l=42.7
 xrl2 vdd ld2 vss sky130_fd_pr__res_high_po w=1.41 l=42.7
-xcn cn vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xrn on cn vss sky130_fd_pr__res_high_po w=1.41 l=8
+* 1.8 pF with 2.6 kohm, zero near 34 MHz, for the lower mirror pole
+xcn cn vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrn on cn vss sky130_fd_pr__res_high_po w=1.41 l=10
 
 * xn output stage and zn copy, sized as on the xp side
 xm18 xn on vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
