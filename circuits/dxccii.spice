@@ -40,7 +40,7 @@ xm23 tb bcas cb vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps
 * both pairs load each side, 10 uA a side
 * the pairs are compressed at 100 mV, so a current imbalance between the sides becomes second
 * harmonic. 10 kohm in each source cuts the mirror's mismatch about threefold for 0.1 V of headroom
-* 60/1.5 loads halve it again, at the cost of a lower mirror pole
+* 60/1.5 loads cut it by another third, at the cost of a lower mirror pole
 xm16 dn dn ld1 vdd sky130_fd_pr__pfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xm17 on dn ld2 vdd sky130_fd_pr__pfet_01v8 w=60 l=1.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xrl1 vdd ld1 vss sky130_fd_pr__res_high_po w=1.41 l=42.7
