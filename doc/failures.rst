@@ -12,7 +12,8 @@ With a 0.66 pF capacitor alone from each first-stage output to vdd, the conveyor
 showed 47 degrees of phase margin in the xp loop and 38 degrees in the xn loop at tt, with crossovers near
 37 MHz. The mirror pole and the X-node pole (20 kOhm with about 100 fF) both sit within a factor of two of
 the crossover. The capacitor was raised to 1.6 pF and a 2.1 kOhm res_high_po was put in series with it,
-which places a zero near 50 MHz. The stability bench then reads 71.6 degrees or more at every corner.
+which places a zero near 50 MHz. With the final circuit the stability bench reads 67.6 degrees or more
+at every corner.
 
 Trim range short at ss_hot
 --------------------------
@@ -20,8 +21,9 @@ Trim range short at ss_hot
 With the bank at 0.73 to 1.36 of the nominal node capacitance, code 0 gave 1.011 MHz at ss_hot, and
 1.020 MHz once the fixed capacitors were trimmed to hit 0.73 exactly. The design review's run asks for
 more than 1.04 MHz. The cause is the followers' phase lag, which a hand estimate of the RC product at
-ss_hot puts at 5 to 7% of f0, against the 5% that the plan set aside. The bank was moved to 0.68 to 1.33, which gives 1.048 MHz at
-ss_hot code 0 and 0.945 MHz at ff_cold code 15. The price is a larger step at code 0.
+ss_hot puts at 5 to 7% of f0, against the 5% that the plan set aside. The bank was moved to 0.68 to 1.33, which gave 1.048 MHz at
+ss_hot code 0 and 0.945 MHz at ff_cold code 15 on that circuit (1.042 and 0.943 MHz with the final one).
+The price is a larger step at code 0.
 
 Node capacitance 1.5% high at code 0
 ------------------------------------
@@ -59,12 +61,12 @@ Distortion under mismatch
 -------------------------
 
 ``make thd-mismatch`` (30 fixed-seed samples at tt, on commit ba41b91) gave THD from 0.37% to 4.41%, with a
-sigma of 1.01%. 17 of the 30 samples are above 1%.
-The inverting follower's pairs sit in weak inversion, where a pair is linear over about 35 mV, and each
-takes the whole 100 mV. The loop only cancels the two pairs' compression when they match, so a few percent
-of tail or threshold mismatch leaves a second harmonic of several percent. The plan's overdrive of 0.15 V
-does not fit the headroom at ss_cold. Three attempts with degenerated pairs, each device on its own
-cascoded tail, were simulated and set aside:
+sigma of 1.01%. 17 of the 30 samples were above 1%. The inverting follower's pairs sit in weak inversion,
+where a pair is linear over about 35 mV, and each takes the whole 100 mV. The plan's overdrive of 0.15 V
+does not fit the headroom at ss_cold.
+
+Three attempts with degenerated pairs, each device on its own cascoded tail, were simulated and set
+aside:
 
 #. 5 uA a device with 40 kOhm between the sources: the inverting follower's bandwidth fell from 25 to
    6 MHz. With its capacitor cut to 0.3 pF, THD over the 30 samples fell to 0.08% to 0.43%, but code 0
@@ -75,13 +77,18 @@ cascoded tail, were simulated and set aside:
 #. As the second, with 20/2 pfet loads to lower their noise: 148.9 uVrms at ss_hot, but the lower drain
    voltage squeezed the cascodes and thd read 1.53% at ss_cold.
 
-A fourth run looked for the cause in sample 10 (4.41%). The pairs run with a static current imbalance
-there, which the pfet load mirror (1.9% between its two sides) and the tails set, so each pair sits off
-the centre of its compressed curve and the loop's correction is no longer odd. With ideal and equal tail
-currents the sample read 0.9% of second harmonic, but tails of 200/10 in place of 40/2 left the 30
-samples at 0.37% to 4.26%, still 17 above 1%, so the load mirror and the pairs matter as much.
+The cause was then found in sample 10 (4.41%). The pairs run there with a static current imbalance,
+set mostly by the pfet load mirror (1.9% between its two sides) and the tails. Each pair then sits off
+the centre of its compressed curve, and the loop's correction is no longer odd. With ideal and equal
+tail currents the sample read 0.9% of second harmonic. Tails of 200/10 alone left 17 samples above 1%,
+which showed the load mirror to be the larger term.
 
-The plain pairs stay in the circuit and the item stays open in signoff/pending.
+The fix degenerates the load mirror. With 10 kOhm in each pfet source, 4 samples stayed above 1%
+(1.15% at most), and thd at ss_cold improved to 0.35%. 20 kOhm took too much headroom (16.8% at
+ss_cold), and 14 kOhm left 0.84% at ss_cold. Tails of 160/8 brought the count to 3. Loads of 60/1.5 in
+place of 40/1 brought it to none, but cut the xn loop's margin to 61 degrees at ss_cold, so its
+compensation became 1.8 pF with 2.6 kOhm. ``make thd-mismatch`` on commit 16f2f9f gives 0.29% to
+0.89%, with a median of 0.51%.
 
 Hand runs with another start-up file
 ------------------------------------

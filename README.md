@@ -44,31 +44,30 @@ high R and C), ss_hot (ss, 1.71 V, 85 C, high R and C), ff_cold (ff, 1.89 V, -20
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| f0_trimmed (MHz) | 0.96 to 1.04 | 0.992 | 1.025 | 0.991 | 1.003 | met |
-| f0_trimmed_2pct (MHz, stretch) | 0.98 to 1.02 | 0.992 | 1.025 | 0.991 | 1.003 | missed at ss_cold |
-| dc_gain (dB) | -0.5 to 0.5 | -0.097 | -0.089 | -0.101 | -0.098 | met |
-| atten_10mhz (dB) | at least 35 | 39.7 | 39.1 | 40.2 | 39.2 | met |
-| thd (%) | at most 1 | 0.37 | 0.41 | 0.32 | 0.46 | met |
-| thd_0p3 (%, stretch) | at most 0.3 | 0.37 | 0.41 | 0.32 | 0.46 | missed |
-| noise (uVrms) | at most 150 | 107.1 | | 124.4 | | met |
-| offset (mV, mean +- 3 sigma of 30) | -25 to 25 | -15.5 to 16.2 | | | | met |
-| supply_current (uA) | at most 450 | 174.4 | | | | met |
-| main_typical (dB) | -0.5 to 0.5 | -0.186 | | | | met |
-| main (dB) | -0.5 to 0.5 | -0.186 | -0.189 | -0.191 | -0.185 | met |
-| stability (deg, worst loop) | at least 60 | 74.3 | 71.6 | 76.9 | 72.6 | met |
+| f0_trimmed (MHz) | 0.96 to 1.04 | 0.989 | 1.021 | 0.986 | 1.001 | met |
+| f0_trimmed_2pct (MHz, stretch) | 0.98 to 1.02 | 0.989 | 1.021 | 0.986 | 1.001 | missed at ss_cold |
+| dc_gain (dB) | -0.5 to 0.5 | -0.090 | -0.082 | -0.092 | -0.091 | met |
+| atten_10mhz (dB) | at least 35 | 39.5 | 39.0 | 40.2 | 39.0 | met |
+| thd (%) | at most 1 | 0.33 | 0.46 | 0.29 | 0.41 | met |
+| thd_0p3 (%, stretch) | at most 0.3 | 0.33 | 0.46 | 0.29 | 0.41 | missed at tt, ss_cold and ff_cold |
+| noise (uVrms) | at most 150 | 105.6 | | 122.7 | | met |
+| offset (mV, mean +- 3 sigma of 30) | -25 to 25 | -12.0 to 15.7 | | | | met |
+| supply_current (uA) | at most 450 | 176.6 | | | | met |
+| main_typical (dB) | -0.5 to 0.5 | -0.210 | | | | met |
+| main (dB) | -0.5 to 0.5 | -0.210 | -0.267 | -0.234 | -0.197 | met |
+| stability (deg, worst loop) | at least 60 | 69.8 | 67.7 | 72.7 | 67.6 | met |
 | model_f0 (%) | -3 to 3 | | | | | not built |
 | bank_step (%) | at most 2 | | | | | not built |
-| x_node_cap (fF, project row) | at most 150 | 105 | 109 | 108 | 103 | met |
-| dda_linearity (mV, project row) | at most 1 | 0.38 | 0.58 | 0.37 | 0.42 | met |
+| x_node_cap (fF, project row) | at most 150 | 105 | 110 | 108 | 103 | met |
+| dda_linearity (mV, project row) | at most 1 | 0.18 | 0.43 | 0.19 | 0.17 | met |
 
 The specification holds f0_trimmed and atten_10mhz to extracted transistors, and they are met here
 on the schematic only. The codes chosen by the production search were 6 (tt), 2 (ss_cold),
-1 (ss_hot) and 13 (ff_cold). The untrimmed f0 runs from 1.048 MHz at code 0 to 0.566 MHz at code 15 at
-ss_hot, and from 1.681 to 0.945 MHz at ff_cold.
+1 (ss_hot) and 13 (ff_cold). The untrimmed f0 runs from 1.042 MHz at code 0 to 0.565 MHz at code 15 at
+ss_hot, and from 1.675 to 0.943 MHz at ff_cold.
 
-Mismatch is a weak point of this cut. Over 30 fixed-seed samples at tt (`make thd-mismatch`, kept out of
-CI) the THD runs from 0.37% to 4.41%, and 17 samples miss the 1% limit, because the inverting follower's
-input pairs are compressed at 100 mV and rely on matching to cancel it.
+Over 30 fixed-seed mismatch samples at tt (`make thd-mismatch` on commit 16f2f9f, kept out of CI) the
+THD runs from 0.29% to 0.89%, with a median of 0.51%.
 
 ## Ports
 
@@ -122,6 +121,5 @@ are runs kept out of CI; their results are recorded in doc/design_review.rst.
 
 signoff/pending lists what is not met or not built, with reasons. In short: the real-number model and
 the rows that it measures (model_f0, bank_step), the drawn dxccii and the extracted rows, the three
-planted faults, the datasheet, the runs at the crossings of the corners, and the distortion of the
-inverting follower under mismatch. doc/failures.rst records the failures met on the way and
-doc/design_review.rst the review findings with their status.
+planted faults, the datasheet, and the runs at the crossings of the corners. doc/failures.rst records
+the failures met on the way and doc/design_review.rst the review findings with their status.
