@@ -30,7 +30,7 @@ xm10 dn y ta ta sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm11 on vcm ta ta sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm12 dn xn tb tb sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm13 on vcm tb tb sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* cascoded tails: the two pairs' common modes move apart by the signal, and a plain tail
+* cascoded tails: the two pairs' common modes move apart by the signal, and a plain 40/2 tail
 * turns that into about 1.3% of second harmonic at tt. 160/8 for matching between the pairs
 xm14 ca btail vss vss sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xm15 cb btail vss vss sky130_fd_pr__nfet_01v8 w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58

@@ -3,7 +3,7 @@
 .subckt trim_bank top b3 b2 b1 b0 vss
 
 * unit 0.35 pF, one instance each so that every unit draws its own mismatch
-* switch widths scale with the bit, about 170 ohm for the msb (zero near 350 MHz)
+* switch widths scale with the bit, about 190 ohm for the msb at tt (zero near 300 MHz)
 
 * bit 3
 xc3_0 top p3 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
