@@ -13,11 +13,14 @@ class DeckFailed(Exception):
     pass
 
 
-def run(deck, code=None):
+def run(deck, code=None, parameters=None, temperature=None, supply=None, label=None):
     """Run a plain deck of benches/ on this run's models and cells, at `code` when given, and return its log.
 
-    ngspice resolves the deck's relative includes from the deck's own folder. Its copies of cells that the
-    netlist already defines are ignored, because ngspice keeps the first definition of a subcircuit.
+    `parameters` sets other .params of the deck, and `temperature` and `supply` (vdd) replace the corner's.
+    `label` names the top deck and its log in place of the deck's own name, so that several runs of one deck
+    keep their logs. ngspice resolves the deck's relative includes from the deck's own folder. Its copies of
+    cells that the netlist already defines are ignored, because ngspice keeps the first definition of a
+    subcircuit.
     """
     source = (BENCHES / deck).resolve()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -31,8 +34,14 @@ def run(deck, code=None):
     text = source.read_text()
     if not text.startswith("*"):
         raise DeckFailed(f"{source.name} must begin with a comment as its title line")
-    if code is not None and not CODE_LINE.search(text):
-        raise DeckFailed(f"{source.name} has no .param code line to set")
+    settings = dict(parameters or {})
+    if code is not None:
+        if not CODE_LINE.search(text):
+            raise DeckFailed(f"{source.name} has no .param code line to set")
+        settings["code"] = int(code)
+    for name in settings:
+        if not re.search(rf"(?im)^\.param\b.*\b{re.escape(name)}\s*=", text):
+            raise DeckFailed(f"{source.name} has no .param {name} line to set")
 
     # top deck
     lines = [
@@ -41,10 +50,13 @@ def run(deck, code=None):
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         f'.include "{source}"',
     ]
-    if code is not None:
-        # the last .param of a name wins
-        lines.append(f".param code={int(code)}")
-    name = source.stem
+    # the last .param of a name and the last .temp win
+    lines += [f".param {name}={value}" for name, value in settings.items()]
+    if temperature is not None:
+        lines.append(f".temp {float(temperature):g}")
+    if supply is not None:
+        lines.append(f".param vdd={float(supply):g}")
+    name = label or source.stem
     (folder / f"{name}.sp").write_text("\n".join([*lines, ".end", ""]))
 
     # simulation

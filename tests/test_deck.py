@@ -46,6 +46,32 @@ def test_deck_without_code(folder):
         deck.run(CASES / "fixed.sp", code=2)
 
 
+def test_deck_parameters(folder):
+    # 3k load against 1k, then against 1.5k at 77 C, from vdd 2 of the header or 1 given
+    assert output(deck.run(CASES / "warm.sp")) == pytest.approx(2 * 0.5 * 3 / 4)
+    assert output(deck.run(CASES / "warm.sp", parameters={"level": 0.2})) == pytest.approx(2 * 0.2 * 3 / 4)
+    assert output(deck.run(CASES / "warm.sp", supply=1)) == pytest.approx(1 * 0.5 * 3 / 4)
+    assert output(deck.run(CASES / "warm.sp", temperature=77)) == pytest.approx(2 * 0.5 * 3 / 4.5)
+    assert output(deck.run(CASES / "warm.sp", temperature=-23)) == pytest.approx(2 * 0.5 * 3 / 3.5)
+
+
+def test_deck_label(folder):
+    deck.run(CASES / "warm.sp", parameters={"level": 0.2}, label="low")
+    deck.run(CASES / "warm.sp", label="high")
+    assert ".param level=0.2" in (folder / "low.sp").read_text().splitlines()
+    assert ".param level" not in (folder / "high.sp").read_text()
+    assert output((folder / "low.log").read_text()) < output((folder / "high.log").read_text())
+    assert not (folder / "warm.sp").exists()
+
+
+def test_deck_refuses_a_parameter_it_lacks(folder):
+    with pytest.raises(deck.DeckFailed, match="no .param width"):
+        deck.run(CASES / "warm.sp", parameters={"width": 2})
+    # step is set in an include, which the deck's own text does not show
+    with pytest.raises(deck.DeckFailed, match="no .param step"):
+        deck.run(CASES / "divider.sp", parameters={"step": 0.1})
+
+
 def test_failures(folder, tmp_path_factory):
     with pytest.raises(deck.DeckFailed, match="not available"):
         deck.run(CASES / "broken.sp")
@@ -83,3 +109,4 @@ def test_trim_deck_writes_every_code():
     settings = re.search(r"(?m)^\s*foreach setting (.+)$", text).group(1).split()
     assert settings == [f"{code:02d}" for code in range(16)]
     assert "wrdata code{$setting}.txt v(out)-v(vcm) v(src)-v(vcm)" in text
+
