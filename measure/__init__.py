@@ -1,3 +1,3 @@
-from . import loop, noise, response, samples, spectrum, transfer, trim, wrdata
+from . import loop, noise, response, sampled, samples, spectrum, transfer, trim, wrdata
 
-__all__ = ["loop", "noise", "response", "samples", "spectrum", "transfer", "trim", "wrdata"]
+__all__ = ["loop", "noise", "response", "sampled", "samples", "spectrum", "transfer", "trim", "wrdata"]

@@ -26,14 +26,18 @@ def pole_frequency(freq, h):
 
 def attenuation_db(freq, h, at):
     """Attenuation at `at` relative to the lowest frequency, in dB."""
+    return dc_gain_db(freq, h) - gain_db(freq, h, at)
+
+
+def gain_db(freq, h, at):
+    """Gain at `at` in dB, interpolated in log frequency."""
     freq, h = _checked(freq, h)
     if not freq[0] <= at <= freq[-1]:
         raise ValueError(f"{at} Hz is outside the sweep {freq[0]}..{freq[-1]} Hz")
     magnitude = np.abs(h)
     if np.any(magnitude == 0):
         raise ValueError("response has a zero in the sweep")
-    level_db = np.interp(math.log(at), np.log(freq), 20 * np.log10(magnitude))
-    return float(20 * math.log10(magnitude[0]) - level_db)
+    return float(np.interp(math.log(at), np.log(freq), 20 * np.log10(magnitude)))
 
 
 def dc_gain_db(freq, h):
