@@ -1,4 +1,4 @@
-"""Command benches that need the trim code: trim, thd, noise and filter."""
+"""Command benches that need the trim code: trim, thd, noise, filter and the receiver margins."""
 
 import os
 import sys
@@ -12,23 +12,29 @@ from measure import noise, response, spectrum, trim, wrdata  # noqa: E402
 
 TARGET_HZ = 1.0e6
 CODES = range(16)
+TONE_HZ = 100e3
 
 
 def result(name):
     return Path(os.environ["SIGNOFF_DIR"]) / name
 
 
-def code_table():
+def code_table(temperature=None, supply=None):
     """f0 and the ac response of every code, from one ngspice run of trim.sp."""
-    run("trim.sp")
+    run("trim.sp", temperature=temperature, supply=supply)
     table = {}
     for code in CODES:
-        _, frequency, vectors = wrdata.read(result(f"code{code:02d}.txt"))
-        output, source = vectors.values()
-        table[code] = (frequency, output / source)
+        table[code] = ac_response(f"code{code:02d}.txt")
     for code, (frequency, h) in table.items():
         print(f"code {code:2d}: f0 {response.pole_frequency(frequency, h) / 1e6:.4f} MHz")
     return table
+
+
+def ac_response(name):
+    """(frequency, output over source) from a wrdata file of two vectors."""
+    _, frequency, vectors = wrdata.read(result(name), scale="frequency")
+    output, source = vectors.values()
+    return frequency, output / source
 
 
 def best_code():
@@ -48,10 +54,22 @@ def bench_trim():
     print(f"atten_10m_db = {response.attenuation_db(frequency, h, 10e6):.6g}")
 
 
-def bench_thd():
-    run("thd.sp", best_code())
+def distortion(code, amplitude=None, label=None):
+    run("thd.sp", code, {"amplitude": amplitude} if amplitude is not None else None, label=label)
     _, time, vectors = wrdata.read(result("thd.txt"))
-    print(f"thd_pct = {spectrum.thd_percent(time, next(iter(vectors.values())), 100e3, 10e-6, 5):.6g}")
+    return spectrum.thd_percent(time, next(iter(vectors.values())), TONE_HZ, 10e-6, 5)
+
+
+def bench_thd():
+    print(f"thd_pct = {distortion(best_code()):.6g}")
+
+
+def bench_swing():
+    code = best_code()
+    for millivolts in (150, 200):
+        thd = distortion(code, millivolts / 1e3, f"thd_{millivolts}")
+        print(f"{millivolts} mV peak at 100 kHz:")
+        print(f"thd_{millivolts}_pct = {thd:.6g}")
 
 
 def bench_noise():
@@ -67,10 +85,38 @@ def bench_filter():
     _, time, vectors = wrdata.read(result("filter.txt"))
     source, output = vectors.values()
     # whole periods of the tone hold whole periods of the blocker, so the sum rejects it
-    print(f"gain_db = {spectrum.gain_db(time, source, output, 100e3, 22e-6):.6g}")
+    print(f"gain_db = {spectrum.gain_db(time, source, output, TONE_HZ, 22e-6):.6g}")
 
 
-BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "filter": bench_filter}
+def tone_gain(code, label, tone, blocker):
+    run("blocker.sp", code, {"tone": tone, "blocker": blocker}, label=label)
+    _, time, vectors = wrdata.read(result("blocker.txt"))
+    source, output = vectors.values()
+    # the start settles within 3 us at ss_cold, and the window holds one period of the tone and 1000 of the blocker
+    gain = spectrum.gain_db(time, source, output, TONE_HZ, 4e-6)
+    print(f"{tone * 1e3:g} mV tone" + f" beside a {blocker * 1e3:g} mV blocker" * bool(blocker) + f": {gain:.4f} dB")
+    return gain
+
+
+def bench_blocker():
+    code = best_code()
+    print(f"blocker_gain_db = {tone_gain(code, 'blocker_90', 0.01, 0.09):.6g}")
+    alone = tone_gain(code, "tone_alone", 0.05, 0)
+    beside = tone_gain(code, "blocker_150", 0.05, 0.15)
+    print(f"blocker_150_loss_db = {alone - beside:.6g}")
+
+
+def bench_psrr():
+    run("psrr.sp", best_code())
+    _, frequency, vectors = wrdata.read(result("psrr.txt"), scale="frequency")
+    output, supply = vectors.values()
+    for hz in (100e3, 1e6):
+        print(f"ripple on vdd at {hz / 1e6:g} MHz:")
+        print(f"psrr_db = {response.gain_db(frequency, output / supply, hz):.6g}")
+
+
+BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "filter": bench_filter,
+           "blocker": bench_blocker, "swing": bench_swing, "psrr": bench_psrr}
 
 if __name__ == "__main__":
     try:

@@ -1,10 +1,11 @@
-* distortion of a 100 mV peak 100 kHz tone
+* distortion of a 100 kHz tone, 100 mV peak unless set
 .include ../circuits/bluebiquad.spice
 .include fixture.spice
 
 .param code=6
+.param amplitude=0.1
 
-vin src vcm dc 0 sin(0 0.1 100k)
+vin src vcm dc 0 sin(0 {amplitude} 100k)
 ven en0 0 {vdd}
 
 .control

@@ -95,7 +95,7 @@ def test_run_folder_apart_from_deck(folder, monkeypatch):
 
 # bench decks
 
-@pytest.mark.parametrize("name", ["trim.sp", "thd.sp", "noise.sp", "filter.sp"])
+@pytest.mark.parametrize("name", ["trim.sp", "thd.sp", "noise.sp", "filter.sp", "blocker.sp", "psrr.sp"])
 def test_bench_decks_take_a_code(name):
     text = (ROOT / "benches" / name).read_text()
     assert text.startswith("* ")
@@ -109,4 +109,10 @@ def test_trim_deck_writes_every_code():
     settings = re.search(r"(?m)^\s*foreach setting (.+)$", text).group(1).split()
     assert settings == [f"{code:02d}" for code in range(16)]
     assert "wrdata code{$setting}.txt v(out)-v(vcm) v(src)-v(vcm)" in text
+
+
+def test_thd_deck_keeps_100_mv_by_default():
+    text = (ROOT / "benches/thd.sp").read_text()
+    assert re.search(r"(?m)^\.param amplitude=0\.1$", text)
+    assert "sin(0 {amplitude} 100k)" in text
 
