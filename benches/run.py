@@ -4,11 +4,13 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from deck import DeckFailed, run  # noqa: E402
-from measure import noise, response, spectrum, trim, wrdata  # noqa: E402
+from measure import noise, response, sampled, spectrum, trim, wrdata  # noqa: E402
 
 TARGET_HZ = 1.0e6
 CODES = range(16)
@@ -115,8 +117,75 @@ def bench_psrr():
         print(f"psrr_db = {response.gain_db(frequency, output / supply, hz):.6g}")
 
 
+DRIFT_SUPPLIES = ("1.71", "1.89")
+DRIFT_TEMPERATURES = ("-20", "27", "85")
+
+
+def bench_drift():
+    table = code_table(temperature=27, supply=1.8)
+    code, f0, _ = trim.production_search(lambda code: response.pole_frequency(*table[code]), TARGET_HZ)
+    print(f"production search at 27 C and 1.80 V chose code {code}, f0 {f0 / 1e6:.4f} MHz")
+
+    # the names of the points follow the loops of drift.sp
+    run("drift.sp", code)
+    errors = []
+    for supply in DRIFT_SUPPLIES:
+        for temperature in DRIFT_TEMPERATURES:
+            f0 = response.pole_frequency(*ac_response(f"drift_{temperature}_{supply}.txt"))
+            errors.append(abs(f0 / TARGET_HZ - 1))
+            print(f"code {code} at {temperature} C and {supply} V:")
+            print(f"drift_f0_mhz = {f0 / 1e6:.6g}")
+    print(f"drift_pct = {100 * max(errors):.6g}")
+
+
+def bench_sources():
+    code = best_code()
+    run("sources.sp", code)
+    nominal = response.pole_frequency(*ac_response("nominal.txt"))
+    print(f"vcm through 10 ohm, iref 10 uA: f0 {nominal / 1e6:.4f} MHz")
+    for name, figure, words in (("vcm_100", "vcm_100_pct", "vcm through 100 ohm"),
+                                ("vcm_1000", "vcm_1k_pct", "vcm through 1 kohm"),
+                                ("iref_8", "iref_8_pct", "iref 8 uA"), ("iref_12", "iref_12_pct", "iref 12 uA")):
+        f0 = response.pole_frequency(*ac_response(f"{name}.txt"))
+        print(f"{words}: f0 {f0 / 1e6:.4f} MHz")
+        print(f"{figure} = {100 * (f0 / nominal - 1):.6g}")
+
+
+SAMPLE_PERIOD = 62.5e-9
+# between the fall of the sample clock and the rise of the reset clock in sampling.sp
+HOLD = 31.6e-9
+PROBE_HZ = (100e3, 0.7e6, 0.9e6, 1.1e6, 1.3e6, 1.5e6, 1.7e6)
+
+
+def sampled_response(name, node):
+    """Step gain and the response at PROBE_HZ of `node` against the source, both at the held instants."""
+    _, time, vectors = wrdata.read(result(name))
+    instants, source = sampled.held(time, vectors["v(src)-v(vcm)"], HOLD, SAMPLE_PERIOD, time[-1])
+    _, output = sampled.held(time, vectors[node], HOLD, SAMPLE_PERIOD, time[-1])
+    # levels on either side of the step at 3 us, and the tones from 3 us after they start at 6 us
+    step = sampled.step_gain(instants, source, output, (1e-6, 3e-6), (5e-6, 6e-6))
+    h = np.array([sampled.tone(instants, output, hz, 9e-6) / sampled.tone(instants, source, hz, 9e-6)
+                  for hz in PROBE_HZ])
+    return step, h
+
+
+def bench_sampling():
+    run("sampling.sp", best_code())
+    plain_step, plain = sampled_response("plain.txt", "v(out)-v(vcm)")
+    step, h = sampled_response("sampled.txt", "v(top)-v(vcm)")
+    plain_f0 = response.pole_frequency(PROBE_HZ, plain)
+    f0 = response.pole_frequency(PROBE_HZ, h)
+    print(f"plain 2 pF load: dc gain {20 * np.log10(abs(plain_step)):.3f} dB, 100 kHz {20 * np.log10(abs(plain[0])):.3f} dB, "
+          f"f0 {plain_f0 / 1e6:.4f} MHz")
+    print(f"sampler: f0 {f0 / 1e6:.4f} MHz")
+    print(f"sampled_tone_error_db = {20 * np.log10(abs(h[0]) / abs(plain[0])):.6g}")
+    print(f"sampled_dc_gain_db = {20 * np.log10(abs(step)):.6g}")
+    print(f"sampled_f0_shift_pct = {100 * (f0 / plain_f0 - 1):.6g}")
+
+
 BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "filter": bench_filter,
-           "blocker": bench_blocker, "swing": bench_swing, "psrr": bench_psrr}
+           "blocker": bench_blocker, "swing": bench_swing, "psrr": bench_psrr, "drift": bench_drift,
+           "sources": bench_sources, "sampling": bench_sampling}
 
 if __name__ == "__main__":
     try:

@@ -95,7 +95,8 @@ def test_run_folder_apart_from_deck(folder, monkeypatch):
 
 # bench decks
 
-@pytest.mark.parametrize("name", ["trim.sp", "thd.sp", "noise.sp", "filter.sp", "blocker.sp", "psrr.sp"])
+@pytest.mark.parametrize("name", ["trim.sp", "thd.sp", "noise.sp", "filter.sp", "blocker.sp", "psrr.sp", "drift.sp",
+                                  "sources.sp", "sampling.sp"])
 def test_bench_decks_take_a_code(name):
     text = (ROOT / "benches" / name).read_text()
     assert text.startswith("* ")
@@ -116,3 +117,23 @@ def test_thd_deck_keeps_100_mv_by_default():
     assert re.search(r"(?m)^\.param amplitude=0\.1$", text)
     assert "sin(0 {amplitude} 100k)" in text
 
+
+def test_drift_deck_writes_the_points_that_the_bench_reads():
+    import run
+
+    text = (ROOT / "benches/drift.sp").read_text()
+    supplies = re.search(r"(?m)^\s*foreach supply (.+)$", text).group(1).split()
+    temperatures = re.search(r"(?m)^\s*foreach temperature (.+)$", text).group(1).split()
+    assert (supplies, temperatures) == (list(run.DRIFT_SUPPLIES), list(run.DRIFT_TEMPERATURES))
+    assert "wrdata drift_{$temperature}_{$supply}.txt v(out)-v(vcm) v(src)-v(vcm)" in text
+
+
+def test_sampling_deck_holds_between_its_clocks():
+    import run
+
+    text = (ROOT / "benches/sampling.sp").read_text()
+    sample = re.search(r"(?m)^vsample c1d 0 pulse\(0 \S+ (\S+)n (\S+)n (\S+)n (\S+)n (\S+)n\)", text)
+    reset = re.search(r"(?m)^vreset c2d 0 pulse\(0 \S+ (\S+)n", text)
+    delay, rise, fall, width, period = (float(value) * 1e-9 for value in sample.groups())
+    assert period == pytest.approx(run.SAMPLE_PERIOD)
+    assert delay + rise + width + fall < run.HOLD < float(reset.group(1)) * 1e-9
