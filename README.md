@@ -202,13 +202,19 @@ SPICE order: `bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 vdd vss`.
 | thd | benches/thd.sp, benches/run.py thd | thd_pct, 100 kHz at 100 mV peak, at the code nearest 1 MHz found in the same run |
 | noise | benches/noise.sp, benches/run.py noise | vout_uvrms by .noise from 10 kHz to 2 MHz at the same kind of code, with the largest contributors |
 | filter | benches/filter.sp, benches/run.py filter | gain_db of a 50 mV 100 kHz tone with a 50 mV 10 MHz blocker, en rising from low |
+| blocker | benches/blocker.sp, benches/run.py blocker | blocker_gain_db of a 10 mV 100 kHz tone beside a 90 mV 10 MHz blocker, and blocker_150_loss_db, what a 50 mV tone loses beside a 150 mV blocker against the tone alone, en high from the start |
+| swing | benches/thd.sp, benches/run.py swing | thd_150_pct and thd_200_pct, 100 kHz at 150 and 200 mV peak |
+| psrr | benches/psrr.sp, benches/run.py psrr | psrr_db, out against vcm over ripple on the filter's vdd alone, at 100 kHz and 1 MHz |
 | model | benches/conveyor.sp, benches/passives.sp, benches/trim.sp, benches/model.py, model/ | the block benches' parameters, the model's f0 at every code, its search and coverage, f0_error_pct against the transistors at codes 0, 8 and 15, ideal_followers_f0_mhz and half_step_pct |
 | code_change | benches/code_change.sp | code_kick_mv and code_settle_us of the first code change after a supply ramp, and settled_kick_mv of a later one |
 | offset | benches/offset.sp | vout_mv after enable, 30 fixed-seed samples |
-| supply | benches/supply.sp | idd_ua after enable, and idd_off_ua with en low |
+| supply | benches/supply.sp | idd_ua after enable, and idd_off_ua, the largest supply current from 10 to 21 us after en falls |
 | stability | benches/stability.sp, benches/margin.py | pm_deg and gm_db of each of the four follower loops, broken at its sense port by voltage and current injection (Tian's method) |
 | enable | benches/enable.sp | enable_high_mv and enable_low_mv, the output's excursion from its settled value after the first rise of en, and enable_settle_us, the time until it stays within 1 mV |
 | cell | benches/cell.sp, benches/linearity.py | X-node capacitance, follower bandwidths, stage gains, inverting-follower linearity and tail headroom |
+| drift | benches/trim.sp, benches/drift.sp, benches/run.py drift | drift_f0_mhz at -20, 27 and 85 C and at 1.71 and 1.89 V with the code that the production search finds at 27 C and 1.80 V, and drift_pct, the largest distance from 1 MHz |
+| sources | benches/sources.sp, benches/run.py sources | vcm_100_pct, vcm_1k_pct, iref_8_pct and iref_12_pct, the f0 shift with vcm through 100 Ohm or 1 kOhm and with iref at 8 or 12 uA |
+| sampling | benches/sampling.sp, benches/run.py sampling | with a 2 pF sampler reset to vcm at 16 MS/s in place of the ADC load, at tt: sampled_tone_error_db at 100 kHz and sampled_f0_shift_pct from the phase of six tones from 0.7 to 1.7 MHz, both against the plain load, and sampled_dc_gain_db from a 50 mV input step |
 
 Every bench sits in the filter's application circuit (benches/fixture.spice): the mixer model behind
 1 kOhm, the 2 pF ADC load, vcm behind 10 Ohm, iref from a pfet mirror and digital pins through 1 kOhm.
