@@ -5,14 +5,14 @@
 
 .include supplies.spice
 ven en0 0 {vdd}
-xbias iref en bsink1 btail1 bcas1 bsink2 btail2 bcas2 vdd 0 bias
+xbias iref en bsrc1 btailp1 btailn1 bcas1 bsrc2 btailp2 btailn2 bcas2 vdd 0 bias
 
 * ac drive of the three runs: y voltage, x current, z voltage
 .param drive_y=1 drive_x=0 drive_z=0
 
 * u1: xp follower into its load, zp copy held at vcm, xn into a dummy load, zn at vcm
 vy1 y1 vcm dc 0 ac {drive_y}
-xu1 y1 xp1 xp1 xn1 xn1 zp1 vcm vcm bsink1 btail1 bcas1 vdd 0 dxccii
+xu1 y1 xp1 xp1 xn1 xn1 zp1 vcm vcm bsrc1 btailp1 btailn1 bcas1 vdd 0 dxccii
 vx1 xp1 load1 0
 xr1 load1 vcm 0 resistor_20k
 vd1 xn1 dummy1 0
@@ -22,7 +22,7 @@ ix1 0 xp1 dc 0 ac {drive_x}
 
 * u2: xn follower into its load, zn copy held at vcm, xp into a dummy load, zp at vcm
 vy2 y2 vcm dc 0 ac {drive_y}
-xu2 y2 xp2 xp2 xn2 xn2 vcm zn2 vcm bsink2 btail2 bcas2 vdd 0 dxccii
+xu2 y2 xp2 xp2 xn2 xn2 vcm zn2 vcm bsrc2 btailp2 btailn2 bcas2 vdd 0 dxccii
 vx2 xn2 load2 0
 xr2 load2 vcm 0 resistor_20k
 vd2 xp2 dummy2 0

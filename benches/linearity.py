@@ -18,7 +18,7 @@ if __name__ == "__main__":
         print(f"dda_dev_mv = {deviation * 1e3:.4g}")
         print(f"cascode_vds_min_mv = {cascode * 1e3:.4g}")
         print(f"tail_vds_min_mv = {tail * 1e3:.4g}")
-        print(f"follower_tail_min_mv = {min(nodes['v(xa.tp)']) * 1e3:.4g}")
+        print(f"follower_tail_min_mv = {min(nodes['v(xa1.tp)']) * 1e3:.4g}")
     except (KeyError, ValueError, OSError) as problem:
         print(f"linearity failed: {problem}", file=sys.stderr)
         sys.exit(1)

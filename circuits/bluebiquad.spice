@@ -8,12 +8,12 @@ xcore inp out vcm iref en trim3 trim2 trim1 trim0 xp1 xp1 xn1 xn1 xp2 xp2 xn2 xn
 .subckt bluebiquad_core inp out vcm iref en trim3 trim2 trim1 trim0 xp1 xps1 xn1 xns1 xp2 xps2 xn2 xns2
 + vdd vss
 
-xbias iref en bsink1 btail1 bcas1 bsink2 btail2 bcas2 vdd vss bias
+xbias iref en bsrc1 btailp1 btailn1 bcas1 bsrc2 btailp2 btailn2 bcas2 vdd vss bias
 
 * first lossy integrator: xp follower, zp into n1
-xu1 inp xp1 xps1 xn1 xns1 n1 vcm vcm bsink1 btail1 bcas1 vdd vss dxccii
+xu1 inp xp1 xps1 xn1 xns1 n1 vcm vcm bsrc1 btailp1 btailn1 bcas1 vdd vss dxccii
 * second: inverting xn follower, zn into out
-xu2 n1 xp2 xps2 xn2 xns2 vcm out vcm bsink2 btail2 bcas2 vdd vss dxccii
+xu2 n1 xp2 xps2 xn2 xns2 vcm out vcm bsrc2 btailp2 btailn2 bcas2 vdd vss dxccii
 
 * 20 kohm resistors, and the capacitors of both integrating nodes
 xr4 xp1 vcm vss resistor_20k
