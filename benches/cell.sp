@@ -1,12 +1,23 @@
 * conveyor block bench: gains, x-node capacitance, follower bandwidth, dda linearity
 .include ../circuits/dxccii.spice
 .include ../circuits/bias.spice
+.include ../circuits/bluebiquad.spice
 
 .include supplies.spice
 ven en0 0 {vdd}
 xbias iref en bsrc1 btailp1 btailn1 bcas1 bsrc2 btailp2 btailn2 bcas2 vdd 0 bias
 
 vy y vcm dc 0 ac 1
+
+* every x terminal carries the filter's estimated route to its resistor
+xw1 xpa1 0 x_route
+xw2 xna1 0 x_route
+xw3 xpa 0 x_route
+xw4 xna 0 x_route
+xw5 xpb 0 x_route
+xw6 xnb1 0 x_route
+xw7 xpb2 0 x_route
+xw8 xnb 0 x_route
 
 * each follower is measured on the bias lines of the position that uses it: xp as u1, xn as u2
 * conveyors with the loads they have in the filter

@@ -15,8 +15,10 @@ vy1 y1 vcm dc 0 ac {drive_y}
 xu1 y1 xp1 xp1 xn1 xn1 zp1 vcm vcm bsrc1 btailp1 btailn1 bcas1 vdd 0 dxccii
 vx1 xp1 load1 0
 xr1 load1 vcm 0 resistor_20k
+xw1 xp1 0 x_route
 vd1 xn1 dummy1 0
 xrd1 dummy1 vcm 0 resistor_20k
+xw2 xn1 0 x_route
 vz1 zp1 vcm dc 0 ac {drive_z}
 ix1 0 xp1 dc 0 ac {drive_x}
 
@@ -25,8 +27,10 @@ vy2 y2 vcm dc 0 ac {drive_y}
 xu2 y2 xp2 xp2 xn2 xn2 vcm zn2 vcm bsrc2 btailp2 btailn2 bcas2 vdd 0 dxccii
 vx2 xn2 load2 0
 xr2 load2 vcm 0 resistor_20k
+xw3 xn2 0 x_route
 vd2 xp2 dummy2 0
 xrd2 dummy2 vcm 0 resistor_20k
+xw4 xp2 0 x_route
 vz2 zn2 vcm dc 0 ac {drive_z}
 ix2 0 xn2 dc 0 ac {drive_x}
 

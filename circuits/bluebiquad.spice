@@ -26,7 +26,22 @@ xrd2 xp2 vcm vss resistor_20k
 xk2 n1 trim3 trim2 trim1 trim0 vss capacitor_n1
 xk3 out trim3 trim2 trim1 trim0 vss capacitor_out
 
+* estimated wiring between the blocks until the channel is drawn: about 100 um of met2 from each
+* x terminal to its resistor with vias and the resistor head, and about 250 um for the n1 route
+* from u1's zp to u2's y past the bank
+xwx1 xp1 vss x_route
+xwx2 xn1 vss x_route
+xwx3 xp2 vss x_route
+xwx4 xn2 vss x_route
+cwn1 n1 vss 25f
+cwin inp vss 15f
+
 .ends bluebiquad_core
+
+* estimated wiring of an x terminal to its resistor, also used by the block benches
+.subckt x_route x vss
+cw x vss 15f
+.ends x_route
 
 * res_high_po, one geometry for every R so that the ratios track
 .subckt resistor_20k a b vss
@@ -39,7 +54,7 @@ xr a b vss sky130_fd_pr__res_high_po w=1.41 l=85.64
 * Sized with the extracted conveyor, so that code 0 at ss_hot and code 15 at ff_cold clear 1.04 and
 * 0.96 MHz by about the same margin
 .subckt capacitor_n1 top trim3 trim2 trim1 trim0 vss
-xc top vss sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5
+xc top vss sky130_fd_pr__cap_mim_m3_1 w=48.7 l=48.7
 xb top trim3 trim2 trim1 trim0 vss trim_bank
 * estimated wiring of the bank top plates
 cw top vss 30f
@@ -47,7 +62,7 @@ cw top vss 30f
 
 * out carries 2 pF less because the adc load makes it up
 .subckt capacitor_out top trim3 trim2 trim1 trim0 vss
-xc top vss sky130_fd_pr__cap_mim_m3_1 w=38.53 l=38.53
+xc top vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
 xb top trim3 trim2 trim1 trim0 vss trim_bank
 cw top vss 30f
 .ends capacitor_out
