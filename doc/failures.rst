@@ -167,3 +167,66 @@ A deck copied out of a signoff run and run by hand gave a different mismatch sam
 signoff had simulated (1.4% against 4.4% THD), because ngspice read no start-up file and so did not use
 the kit's ``ngbehavior=hsa``. Hand runs of a signoff deck must set SPICE_USERINIT_DIR to the run's
 ``spice`` folder.
+
+Output stages that set the noise floor
+--------------------------------------
+
+The conveyor of commit 7e5f5dc read 131.3 uVrms at ss_hot. Its largest contributors were the pfet
+output devices and their copies (40/2 at 10 uA, near weak inversion, about 147 uS each at ss_cold),
+the nfet sinks, and the inverting follower's four 10/1 input devices. A pfet output device can't run
+at a larger overdrive, because its gate is the first stage's output, which must stay above the input
+pair's tail at ss_cold. The output stage was turned over: an nfet driver on the first stage's output
+with a pfet current source above it, whose gate is a bias line and can take 0.4 to 0.5 V of overdrive.
+
+A single-device probe at ss_hot (10 uA, noise averaged over 100 kHz to 2 MHz, schematic) showed why
+the first try did not help. The kit's nfet_01v8 makes about 2.3 times its transconductance in
+equivalent noise conductance, the pfet_01v8 about 0.9 times. With 8/8 nfet drivers the filter read
+136.7 uVrms. Drivers of W/L near 0.4 and pfet sources of W/L near 1.25 brought it to 111.6 uVrms.
+These runs were ``signoff sim signoff/bluebiquad.toml noise --corner ss_hot --schematic`` on working
+trees between commits 4ad91e7 and 2aa8e07, which were not committed.
+
+Input pair on X
+---------------
+
+An 80/2 xp input pair, tried for its lower flicker noise and gate voltage, left the xp loops with
+19 degrees of phase margin at ss_cold. In the closed loop its gate capacitance is bootstrapped, but at
+the loop break the pair is driven differentially, so half of it loads X and puts a pole near
+20 MHz. The pair went back to W = 20 um a device, and later to 40/1 at twice the tail current.
+
+Long drivers and the compensation zero
+--------------------------------------
+
+Drivers of 4.5/12 in place of 3/8, for half the flicker noise, lowered the frequency of -180 degrees
+from about 75 MHz to 48 MHz and the xp loops' gain margin to 7.7 dB at ss_cold, even with the MIM
+capacitor made smaller by the added gate area. The gate capacitance sits on the first stage's output
+with no series resistor, so the resistor and MIM capacitor's zero acts over a smaller share of the
+node. The drivers stay 3/8.
+
+Driver headroom at ss_hot
+-------------------------
+
+With 2/8 drivers the inverting follower's deviation from a straight line read 2.37 mV at ss_hot, over
+the 1 mV row, and nearly all of it at the negative peak of xn. There the driver sinks 15 uA, and at
+ss_hot a W/L of 0.25 needs about 0.73 V of drain voltage where 0.755 V is left. W/L of 0.375 (3/8)
+brought the deviation to 0.44 mV.
+
+Distortion from the compensation current
+----------------------------------------
+
+With the drivers at a larger overdrive, the first stage's output swings about 140 mV for 5 uA of X
+current, and that swing carries the driver's square-law harmonics. The inverting follower's pairs
+must supply the compensation capacitor's current at those harmonics, so its distortion grows with the
+capacitor. 1.57 pF on the inverting follower gave 0.51% THD at ff_cold, and 0.48 pF gave 0.28%, with
+too little phase margin. The loads of the inverting follower set its mirror pole and so the smallest
+capacitor: 120/1.5 loads allowed less capacitance but left the pairs' drains about 0.1 V of room at
+ss_cold, and THD there rose to 0.72%. Loads of 240/1 (a shorter channel, so a lower gate voltage and
+less capacitance than 240/1.5), 1.06 pF with 7.4 kOhm, and the inverting follower of u2 at about
+27 uA a pair (its tail line of its own) gave 0.20% at ss_cold, 70.6 degrees and 13.0 dB, and
+108.6 uVrms at ss_hot, in schematic runs on the tree of commit f894c3d.
+
+Wider inverting-follower pairs
+------------------------------
+
+16/2 and 20/2 pairs in place of 14/2 lowered the noise (to 106.5 uVrms with 20/2) but raised THD at
+ss_cold from 0.29% to 0.37% and 0.48%. Wider pairs sit deeper in weak inversion, where each pair is
+linear over a narrower range. The pairs stay 14/2.
