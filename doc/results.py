@@ -202,6 +202,40 @@ def start_up_table(run):
     return markdown(["figure", *CORNERS], body)
 
 
+def margins_table(table):
+    """Receiver margins at each corner, from the rows that print them."""
+    def cell(name, corner, index=None):
+        found_values = table.get((name, corner), [])
+        if not found_values:
+            return ""
+        if index is None:
+            if len(found_values) != 1:
+                raise Missing(f"{name} at {corner} has {len(found_values)} values where one was expected")
+            return number(found_values[0])
+        if len(found_values) <= index:
+            raise Missing(f"{name} at {corner} lacks value {index + 1}")
+        return number(found_values[index])
+
+    figures = [("noise_target", None, "output noise, 10 kHz to 2 MHz (uVrms)"),
+               ("thd", None, "THD, 100 mV peak (%)"),
+               ("swing_150", None, "THD, 150 mV peak (%)"),
+               ("swing_200", None, "THD, 200 mV peak (%)"),
+               ("blocker_small", None, "10 mV tone beside a 90 mV 10 MHz blocker, gain (dB)"),
+               ("blocker_150", None, "50 mV tone beside a 150 mV 10 MHz blocker, loss (dB)"),
+               ("psrr", 0, "ripple on vdd to out, 100 kHz (dB)"),
+               ("psrr", 1, "ripple on vdd to out, 1 MHz (dB)"),
+               ("supply_off", None, "supply current from 10 us after en falls (uA)"),
+               ("drift_window", None, "largest f0 error with the code found at 27 C and 1.80 V (%)"),
+               ("sources_vcm_100", None, "f0 shift, vcm through 100 Ohm (%)"),
+               ("sources_vcm_1k", None, "f0 shift, vcm through 1 kOhm (%)"),
+               ("sources_iref_8", None, "f0 shift, iref 8 uA (%)"),
+               ("sources_iref_12", None, "f0 shift, iref 12 uA (%)"),
+               ("sampled_dc_gain", None, "DC gain with a 2 pF sampler reset at 16 MS/s (dB)"),
+               ("sampled_f0", None, "f0 shift with that sampler (%)")]
+    body = [[label] + [cell(name, corner, index) for corner in CORNERS] for name, index, label in figures]
+    return markdown(["figure", *CORNERS], body)
+
+
 def electrical_table(run, table):
     def span(name, corners=CORNERS):
         found_values = [value for corner in corners for value in table.get((name, corner), [])]
@@ -234,7 +268,7 @@ def electrical_table(run, table):
         ("output noise", "10 kHz to 2 MHz, tt and ss_hot", *span("noise", ["tt", "ss_hot"]), "uVrms"),
         ("output offset", "mean -3 and +3 sigma of 30 samples, tt", number(min(offset)), "", number(max(offset)), "mV"),
         ("supply current", "en high, tt", *span("supply_current", ["tt"]), "uA"),
-        ("supply current, disabled", "en low, tt", "", number(figure(run, "supply", "tt", "idd_off_ua")), "", "uA"),
+        ("supply current, disabled", "from 10 us after en falls", *span("supply_off"), "uA"),
         ("phase margin", "every follower loop", *span("stability"), "deg"),
         ("gain margin", "every follower loop", *span("gain_margin"), "dB"),
         ("enable time", "en rising to within 1 mV", *span("enable_time"), "us"),
@@ -277,16 +311,19 @@ def main():
     trim = trim_table(arguments.run)
     coverage = coverage_table(arguments.run)
     start_up = start_up_table(arguments.run)
+    margins = margins_table(table)
     readme = row_tables(table, schematic, run_name, schematic_name) + titled([
         ("Trim at each corner, from the trim and model benches of the extracted run:", trim),
         ("Resistor scale, against the corner's own, that each code covers in the model's production search:",
          coverage),
-        ("Enable and code changes, from the enable and code_change benches of the extracted run:", start_up)])
+        ("Enable and code changes, from the enable and code_change benches of the extracted run:", start_up),
+        ("Receiver margins, from the extracted run:", margins)])
     sheet = [f"Over the corners tt, ss_cold, ss_hot and ff_cold, from {run_name}, with the conveyor extracted:", ""]
     sheet += electrical_table(arguments.run, table) + titled([
         ("Resistor scale that each code covers in the model's production search, at each corner:", coverage),
         ("Trim at each corner:", trim),
-        ("Enable and code changes:", start_up)])
+        ("Enable and code changes:", start_up),
+        ("Receiver margins at each corner:", margins)])
 
     replace(ROOT / "README.md", "\n".join(readme))
     replace(ROOT / "doc" / "datasheet.md", "\n".join(sheet))
