@@ -167,17 +167,23 @@ above.
 
 ![dxccii layout](doc/dxccii_layout.png)
 
-layout/dxccii.py draws the conveyor with klayout.db into build/gds/dxccii.gds (151.0 by 234.3 um,
-35,386 um2), and layout/png.py renders the picture above. From the top the rows are the two
-compensation capacitors, the res_high_po resistors, the pfet mirrors of the xp follower and of the
-differential difference pairs, the output devices interdigitated with their Z copies, the sinks with
-their copies' sinks, the three input pairs in isolated p-wells, the cascodes and the tails. Each pair
-is a common-centroid group with dummies, and each p-well sits in deep n-well ringed by n-well and is
-tied to its tail. Every device group sits in a tap guard ring. X, Z and the sense ports are labelled
-on the left edge, where the filter's resistors and banks go, y, vcm and the bias lines on the top edge,
-and vdd and vss on rails along the top and bottom. signoff/dxccii.toml judges the drawn cell
-by itself: DRC with zero errors, LVS against circuits/dxccii.spice, and the loop-break stability bench
-on the extracted cell in the filter's loads.
+layout/dxccii.py draws the conveyor with klayout.db into build/gds/dxccii.gds (114.6 by 138.6 um,
+15,890 um2), and layout/png.py renders the picture above. From the top the rows are the res_high_po
+resistors beside the pfet load mirrors, the pfet sources of the four output stages, the nfet output
+devices, and the inverting follower's group of three rows. Each output device is interdigitated with
+its Z copy and each mirror's halves with each other. The input pairs sit in isolated p-wells of one
+deep n-well, separated by n-well: the xp pair in one well as a common-centroid group, and the
+inverting follower's two pairs in four wells ordered A B B A, each tied to its own tail. The rows
+above and below the pairs hold that follower's cascodes and tails, placed so that every device of the
+group shares one centroid, with the xp follower's tail at the ends of the same rows. Every row ends in
+dummies and every group sits in a tap guard ring. The two compensation capacitors lie over the bottom
+row with their bottom plates tied to the vss rail. Nets between rows run on met2 tracks in the
+channels between them, with an empty track either side of each X node, and on met3 spines along the
+left edge. X, Z and the sense ports are labelled on the left edge, where the filter's resistors and
+banks go, y, vcm and the bias lines on the top edge, and vdd and vss on rails along the top and
+bottom. signoff/dxccii.toml judges the drawn cell by itself: DRC with zero errors, LVS against
+circuits/dxccii.spice, and the loop-break stability bench on the extracted cell in the filter's
+loads.
 
 ## Ports
 
