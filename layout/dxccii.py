@@ -144,6 +144,10 @@ def grid(value):
     return int(round(value * 200)) * 5
 
 
+def snap(value):
+    return grid(value) / 1000
+
+
 class Shapes:
     def __init__(self):
         self.items = []
@@ -153,7 +157,7 @@ class Shapes:
 
     def square(self, layer, x, y, size):
         # cuts keep their exact size on the 5 nm grid
-        x1, y1 = grid(x - size / 2) / 1000, grid(y - size / 2) / 1000
+        x1, y1 = snap(x - size / 2), snap(y - size / 2)
         self.box(layer, x1, y1, x1 + size, y1 + size)
 
     def ring(self, layer, x1, y1, x2, y2, width):
@@ -163,6 +167,8 @@ class Shapes:
         self.box(layer, x2 - width, y1, x2, y2)
 
     def move(self, dx, dy=0):
+        # every shape stays on the 5 nm grid, so no edge moves when the file is written
+        dx, dy = snap(dx), snap(dy)
         self.items = [(k, a + dx, b + dy, c + dx, d + dy) for k, a, b, c, d in self.items]
 
     def extent(self, layers=None):
@@ -187,7 +193,7 @@ class Finger:
 
 def spread(length, margin, pitch):
     count = max(1, int((length - 2 * margin - CUT) / pitch) + 1)
-    start = (length - (count - 1) * pitch) / 2
+    start = snap((length - (count - 1) * pitch) / 2)
     return [start + k * pitch for k in range(count)]
 
 
@@ -257,7 +263,8 @@ def draw_fingers(shapes, pattern, dummy, side, fingers):
     x = 0
     for island in islands(pattern.split(), dummy):
         width = island[0][0][4]
-        bottom = -width / 2
+        bottom = -snap(width / 2)
+        top = bottom + width
         start = x
         regions = [island[0][1]] + [right for _, _, right in island]
         cuts = [bottom + c for c in spread(width, 0.12, CUT_PITCH)]
@@ -278,11 +285,11 @@ def draw_fingers(shapes, pattern, dummy, side, fingers):
             gate, length = finger[1], finger[5]
             centre = x + length / 2
             if side(gate) == "top":
-                cut = width / 2 + HEAD + CUT / 2
+                cut = top + HEAD + CUT / 2
                 shapes.box("poly", x, bottom - ENDCAP, x + length, cut + CUT / 2 + 0.08)
             else:
                 cut = bottom - HEAD - CUT / 2
-                shapes.box("poly", x, cut - CUT / 2 - 0.08, x + length, width / 2 + ENDCAP)
+                shapes.box("poly", x, cut - CUT / 2 - 0.08, x + length, top + ENDCAP)
             shapes.square("licon", centre, cut, CUT)
             shapes.square("npc", centre, cut, CUT + 0.2)
             shapes.square("li", centre, cut, 0.33)
@@ -291,7 +298,7 @@ def draw_fingers(shapes, pattern, dummy, side, fingers):
             columns.append(Column(centre, cut, gate, side(gate)))
             fingers.append(Finger(finger[0], centre, 0, width, length))
             x += length
-        shapes.box("diff", start, bottom, x, width / 2)
+        shapes.box("diff", start, bottom, x, top)
         x += BREAK
     return columns
 
@@ -321,7 +328,7 @@ def draw_group(shapes, kind, dummy, pattern, side, fingers):
     placed = []
     columns = draw_fingers(device, pattern, dummy, side, placed)
     dx1, dy1, dx2, dy2 = device.extent(["diff", "poly", "npc"])
-    offset = CLEAR + TAP + (0.18 if kind == "pfet" else 0) - dx1
+    offset = snap(CLEAR + TAP + (0.18 if kind == "pfet" else 0) - dx1)
     device.move(offset)
     shapes.items += device.items
     for item in columns + placed:
@@ -351,7 +358,7 @@ def draw_isolated(shapes, wells, side, fingers):
         placed = []
         found = draw_fingers(device, pattern, tail, side, placed)
         dx1, dy1, dx2, dy2 = device.extent(["diff", "poly", "npc"])
-        offset = x + 2 * CLEAR + TAP - dx1
+        offset = snap(x + 2 * CLEAR + TAP - dx1)
         device.move(offset)
         shapes.items += device.items
         for item in found + placed:
@@ -395,11 +402,11 @@ def draw_resistors(shapes, pattern, side):
         upward = (k % 2 == 0) == (side(first) == "bottom")
         low, high = (nodes[k], nodes[k + 1]) if upward else (nodes[k + 1], nodes[k])
         height = 2 * RES_HEAD + segment
-        bottom = -height / 2
+        bottom = -snap(height / 2)
         shapes.box("poly", x, bottom, x + width, bottom + height)
         shapes.box("polyres", x, bottom + RES_HEAD, x + width, bottom + RES_HEAD + segment)
         slots = int((width - 2 * 0.255 - RES_SLOT) / RES_SLOT_PITCH + 1e-6) + 1
-        first_slot = (width - (slots - 1) * RES_SLOT_PITCH - RES_SLOT) / 2
+        first_slot = snap((width - (slots - 1) * RES_SLOT_PITCH - RES_SLOT) / 2)
         for net, y1, y2, end in ((low, bottom + 0.08, bottom + RES_HEAD, "bottom"),
                                  (high, bottom + height - RES_HEAD, bottom + height - 0.08, "top")):
             for s in range(slots):
@@ -449,7 +456,7 @@ class Row:
                 columns = draw_group(shapes, block[0], block[1], block[2], side, fingers)
             if previous is not None:
                 x = self.shapes.extent()[2] + block_gap(previous, shapes)
-            dx = x - shapes.extent()[0]
+            dx = snap(x - shapes.extent()[0])
             shapes.move(dx)
             for item in columns + fingers:
                 item.x += dx
@@ -464,6 +471,7 @@ class Row:
         return sum(f.x * f.w for f in picked) / sum(f.w for f in picked)
 
     def move(self, dx, dy=0):
+        dx, dy = snap(dx), snap(dy)
         self.shapes.move(dx, dy)
         for item in self.columns + self.fingers:
             item.x += dx
@@ -531,7 +539,7 @@ class Channel:
 
     def place(self, top):
         """top is the y of the channel's upper edge"""
-        self.tracks = {net: top - TRACK_MARGIN - TRACK / 2 - level * TRACK_PITCH
+        self.tracks = {net: snap(top - TRACK_MARGIN - TRACK / 2 - level * TRACK_PITCH)
                        for net, level in self.levels.items()}
 
 
