@@ -556,7 +556,8 @@ def rule_space(lower, upper):
 
 
 def place_rows(rows):
-    """rows with an axis share one vertical line, the others start at the left; returns the channels"""
+    """rows with an axis share one vertical line and the others start at the left; returns the
+    channels and the nets that run on spines"""
     anchored = [row for row in rows if "axis" in row.spec]
     line = max(row.axis() - row.shapes.extent()[0] for row in anchored)
     for row in rows:

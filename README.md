@@ -174,16 +174,16 @@ devices, and the inverting follower's group of three rows. Each output device is
 its Z copy and each mirror's halves with each other. The input pairs sit in isolated p-wells of one
 deep n-well, separated by n-well: the xp pair in one well as a common-centroid group, and the
 inverting follower's two pairs in four wells ordered A B B A, each tied to its own tail. The rows
-above and below the pairs hold that follower's cascodes and tails, placed so that every device of the
-group shares one centroid, with the xp follower's tail at the ends of the same rows. Every row ends in
-dummies and every group sits in a tap guard ring. The two compensation capacitors lie over the bottom
-row with their bottom plates tied to the vss rail. Nets between rows run on met2 tracks in the
-channels between them, with an empty track either side of each X node, and on met3 spines along the
-left edge. X, Z and the sense ports are labelled on the left edge, where the filter's resistors and
-banks go, y, vcm and the bias lines on the top edge, and vdd and vss on rails along the top and
-bottom. signoff/dxccii.toml judges the drawn cell by itself: DRC with zero errors, LVS against
-circuits/dxccii.spice, and the loop-break stability bench on the extracted cell in the filter's
-loads.
+above and below the pairs hold that follower's cascodes and tails, placed so that every device of
+the group shares one centroid, with the xp follower's tail at the ends of the same rows. Every row
+ends in dummies and every group sits in a tap guard ring. The two compensation capacitors lie over
+the bottom row of tails and cascodes, with their bottom plates tied to the vss rail. Nets between
+rows run on met2 tracks in the channels between them, with an empty track either side of each X
+node, and on met3 spines along the left edge. X, Z and the sense ports are labelled on the left
+edge, where the filter's resistors and banks go, y, vcm and the bias lines on the top edge, and vdd
+and vss on rails along the top and bottom. signoff/dxccii.toml judges the drawn cell by itself: DRC
+with zero errors, LVS against circuits/dxccii.spice, and the loop-break stability bench on the
+extracted cell in the filter's loads.
 
 ## Ports
 
