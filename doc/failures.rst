@@ -167,3 +167,82 @@ A deck copied out of a signoff run and run by hand gave a different mismatch sam
 signoff had simulated (1.4% against 4.4% THD), because ngspice read no start-up file and so did not use
 the kit's ``ngbehavior=hsa``. Hand runs of a signoff deck must set SPICE_USERINIT_DIR to the run's
 ``spice`` folder.
+
+Output pulled down while disabled
+---------------------------------
+
+With en low, the bias network of commit 2aa8e07 pulled every line to vss, so each conveyor had its
+sources and its tails off. The first-stage outputs then floated up to 0.8 to 1.3 V on their pfet leakage
+and turned the nfet drivers on, and each X and Z node sank current from vcm through its 20 kOhm
+resistor. An operating point with en low on that commit put the output 73 mV below vcm at tt, 419 mV at
+ss_cold and 512 mV at ff_cold, with vcm supplying 34, 162 and 256 uA. The enable bench reads its
+excursion from the rise of en, which starts at that level: -76.3 mV at tt and -423.3 mV at ss_cold
+(schematic runs). The bias network now leaves a trickle of about 1/800 of each line's current while en
+is low and holds only the source lines at vdd. Each follower then keeps its X at vcm with its driver
+off, and the disabled output sits 3 to 10 mV below vcm, with 1.6 to 6.4 uA from vcm. The enable bench
+reads +2.8 to +6.8 mV and -7.9 to -13.5 mV over the four corners. The trickle costs 0.11 to 0.21 uA of
+supply current while disabled.
+
+Disabled current read from trapezoidal ringing
+----------------------------------------------
+
+The supply bench took the largest point of the supply current from 10 us after en falls. On commit
+2aa8e07 that current alternates from one time point to the next by about 0.58 uA at ff_cold, which is
+the trapezoidal rule ringing in the capacitive currents of the vdd source, not a current of the circuit.
+The bench read 0.29 to 0.68 uA over the four corners on the schematic, while averages over 1 us read
+0.03 to 0.09 uA. The bench now takes the largest of eleven 1 us averages over the same 11 us. With the
+trickle above, the schematic reads 0.48 to 0.62 uA, highest at ss_hot, almost all of it the tail lines
+still discharging through their diodes.
+
+No operating point with a 0.42/20 trickle device
+------------------------------------------------
+
+The first trickle copy was one nfet_01v8 of 0.42/20. At ss_cold and ss_hot the filter had no operating
+point, and a DC sweep of that device alone at ss_cold failed at every drain voltage, while 0.42/16 and
+0.55/20 simulated. A variant that did converge at ss_cold found 40 uA through it, the pfet master's gate
+at 77 mV and 1.06 mA of supply current. The trickle is now three 0.42/16 devices in series.
+
+Bias noise with a wide reference and tail-line feeds
+----------------------------------------------------
+
+The first network fed each source line's pfet diode from an nfet copy of a tail line, from an 80/2
+reference without degeneration. The noise bench at ss_hot read 111.73 uVrms on the schematic against
+110.34 uVrms on commit 2aa8e07, and the bias devices made 21.6 uVrms of it, most through the source
+lines: the main copy (11.1), the tail line diodes that fed them (8.3 and 6.2) and the feeds themselves
+(7.4 and 7.1). The source lines are now fed from the reference itself, and the reference and its copies
+carry about 0.3 V of res_high_po degeneration. The bench reads 110.33 uVrms, with 10.8 uVrms from the
+bias.
+
+Inverting follower's margin with a higher cascode line
+------------------------------------------------------
+
+With a 1.25/4 cascode diode at 1 uA on bcas2, the stability bench read 69.8 degrees and 12.5 dB on the
+u2 xn loop at ss_cold on the schematic, against 72.3 degrees and 13.4 dB on commit 2aa8e07, and the
+tails' drains sat at 108 mV. Grounding the source, tail or cascode line with an ideal 1 uF capacitor in
+a probe copy changed little, so the line impedances were not the cause. A 1.7/4 diode lowers the tails'
+drains to 85 mV at ss_cold and gives 70.9 degrees and 13.5 dB. The 2.0/4 diode of bcas1 puts position
+1's tails at 107 mV.
+
+Supply rejection held by the followers
+--------------------------------------
+
+The psrr row asks for -50 dB at 100 kHz and 1 MHz. On commit 2aa8e07 the psrr bench read -37.6 and -33.8
+dB at ss_cold (code 2), and bsrc1 followed only about 66% of the ripple on vdd at 100 kHz. Three
+attempts were simulated, all on the schematic at ss_cold:
+
+#. Each source line's pfet diode fed through a level-shifting nfet follower, so that its feed copy has
+   several hundred mV. bsrc1 then differed from vdd by -21.6 dB of the ripple at 100 kHz and -11.8 dB at
+   1 MHz, and the psrr bench read -38.0 and -34.3 dB.
+#. The follower in its own p-well with its body on the line, which raises its gain from about 0.8, and
+   the feed from the reference: -35 dB (bsrc1) and -45 dB (bsrc2) at 100 kHz, -16 and -28 dB at 1 MHz.
+   The psrr bench reads -36.0 and -33.3 dB. A 1 to 4 pF capacitor from each source line to vdd gave
+   -33.1 to -33.3 dB at 1 MHz.
+#. In a probe copy of the filter at code 3, every bias line held quiet by an ideal 1 uF capacitor to vdd
+   or vss: -35.8 dB at 100 kHz against -36.0 dB without them, and -35.5 dB against -33.5 dB at 1 MHz.
+   Ideal sources in place of the first network's lines, at its operating point, read -37.3 dB from 1 kHz
+   to 100 kHz.
+
+The ripple at 100 kHz is the followers' own: with quiet bias lines xn2 moves by -35.8 dB and xp1 by
+-40.4 dB of the ripple, flat from 1 kHz, and the figure moves by about 1.5 dB with the inverting
+follower's cascode bias. Only the 1 MHz figure depends on the bias, by about 2 dB. The row stays missed,
+and a fix belongs to the conveyor's first stages.
