@@ -1,8 +1,9 @@
 * loop gain of the four follower loops by double injection at each sense port
-* bias and trim_bank are included for a configuration that lists dxccii alone. Where they are listed,
-* signoff drops these copies and supplies its own
+* bias, trim_bank and plate_restore are included for a configuration that lists dxccii alone. Where
+* they are listed, signoff drops these copies and supplies its own
 .include ../circuits/bias.spice
 .include ../circuits/trim_bank.spice
+.include ../circuits/plate_restore.spice
 .include ../circuits/bluebiquad.spice
 .include application.spice
 

@@ -23,8 +23,11 @@ xr3 out vcm vss resistor_20k
 * dummy loads keep the unused followers closed
 xrd1 xn1 vcm vss resistor_20k
 xrd2 xp2 vcm vss resistor_20k
-xk2 n1 trim3 trim2 trim1 trim0 vss capacitor_n1
-xk3 out trim3 trim2 trim1 trim0 vss capacitor_out
+xk2 n1 trim3 trim2 trim1 trim0 restore vss capacitor_n1
+xk3 out trim3 trim2 trim1 trim0 restore vss capacitor_out
+
+* holds the banks' open bottom plates at vss whenever vcm moves them
+xrestore restore vcm bsink1 vdd vss plate_restore
 
 .ends bluebiquad_core
 
@@ -38,16 +41,16 @@ xr a b vss sky130_fd_pr__res_high_po w=1.41 l=85.64
 * The bank sits below 0.73 to 1.36 because the followers' lag at ss_hot is more than 5% of f0.
 * Sized with the extracted conveyor, so that code 0 at ss_hot and code 15 at ff_cold clear 1.04 and
 * 0.96 MHz by about the same margin
-.subckt capacitor_n1 top trim3 trim2 trim1 trim0 vss
+.subckt capacitor_n1 top trim3 trim2 trim1 trim0 restore vss
 xc top vss sky130_fd_pr__cap_mim_m3_1 w=49.5 l=49.5
-xb top trim3 trim2 trim1 trim0 vss trim_bank
+xb top trim3 trim2 trim1 trim0 restore vss trim_bank
 * estimated wiring of the bank top plates
 cw top vss 30f
 .ends capacitor_n1
 
 * out carries 2 pF less because the adc load makes it up
-.subckt capacitor_out top trim3 trim2 trim1 trim0 vss
+.subckt capacitor_out top trim3 trim2 trim1 trim0 restore vss
 xc top vss sky130_fd_pr__cap_mim_m3_1 w=38.53 l=38.53
-xb top trim3 trim2 trim1 trim0 vss trim_bank
+xb top trim3 trim2 trim1 trim0 restore vss trim_bank
 cw top vss 30f
 .ends capacitor_out

@@ -1,6 +1,6 @@
 * binary-weighted 4-bit mim bank
 
-.subckt trim_bank top b3 b2 b1 b0 vss
+.subckt trim_bank top b3 b2 b1 b0 restore vss
 
 * unit 0.35 pF, one instance each so that every unit draws its own mismatch
 * switch widths scale with the bit, about 190 ohm for the msb at tt (zero near 300 MHz)
@@ -38,5 +38,15 @@ cwp3 p3 vss 50f
 cwp2 p2 vss 26f
 cwp1 p1 vss 14f
 cwp0 p0 vss 8f
+
+* plate leaks to vss, on only while plate_restore holds restore high, so that an open plate stays
+* at vss under its charge while vcm rises. A fixed leak fast enough for that costs about 2% of G
+* in band. Each bit has the same rc, at 0.84 of w/l a unit (32 times the replica's), on gates
+* short enough that an open bank gains only about 3 fF and restore's fall leaves 0.3 to 1.2 mV
+* on the plates
+xl3 p3 restore vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.25 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xl2 p2 restore vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xl1 p1 restore vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xl0 p0 restore vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends trim_bank

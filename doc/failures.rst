@@ -156,9 +156,79 @@ A bleed resistor from each plate to vss, 100 MOhm a unit, was simulated in a scr
 resistors: the kick fell only to -0.12 V, because the plates keep about 41% of their charge after
 30 us. By a first-order estimate a bleed fast enough to matter would add about 0.4 pF a bank at
 100 kHz. In res_high_po the 100 MOhm bleeds would take about twice the conveyor's area, and with the
-kit's resistor model the open bank read 1279 fF at 1 MHz at tt in place of 103 fF. No circuit change
-was made. The datasheet asks for every bit to be switched on
-once after power-up, and a project row holds a later change to 1 mV.
+kit's resistor model the open bank read 1279 fF at 1 MHz at tt in place of 103 fF. The bleed was set
+aside, and the datasheet asked for every bit to be switched on once after power-up. The entries
+below lead to the fix: leak transistors on the plates, switched on by a replica loop
+(circuits/plate_restore.spice) only while vcm moves.
+
+Static plate leaks load the nodes in band
+-----------------------------------------
+
+A leak that clears an open plate within the 30 us of the code_change bench is a conductance of about
+C/tau across the node above 1/(2 pi tau), and the slow corners trim to low codes, where most of the bank
+is open. Ideal resistors of tau/C from each plate to vss, in a scratch copy of the bank, gave at ss_cold
+on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tau
+     - first kick
+     - filter bench gain at 100 kHz
+   * - none
+     - -303.7 mV
+     - -0.268 dB
+   * - 5 us
+     - -0.78 mV
+     - -0.559 dB
+   * - 10 us
+     - -15.3 mV
+     - -0.421 dB
+
+At code 3 twelve of the fifteen units are open, about 2% of G in each stage at tau = 5 us. Any fixed
+path that clears a plate in a time t loads the node by at least the open capacitance over t, so no
+sizing of a fixed leak meets both the kick and the main row, and a MOS leak would add distortion of its
+own. The leaks were therefore made switches that conduct only during start-up.
+
+Plates released during the enable excursion
+-------------------------------------------
+
+The first restore loop had a one-unit replica tied straight to vcm and a single-stage comparator with
+a 2 MOhm pull-down as its load. The code_change bench read +4.1 mV at tt on the schematic, with the open
+msb plates at -11.6 mV in the out bank and +15.3 mV in the n1 bank just before the change. The loop let
+go as soon as vcm stopped, while the nodes were still in the excursion that follows the bias coming up
+(out about 30 mV from its final value at the end of the ramp), so each plate kept the node's later
+movement. The stage's gain of about 14 also left restore at 0.27 to 0.38 V for more than 100 us, where
+the msb leak of that version (6.72/1) alone conducts about 0.45 uS at tt. The replica's top now charges
+through a resistor, which holds the loop for several microseconds after vcm stops, and a second stage
+takes restore to a few millivolts once the replica falls below its threshold.
+
+Restore loop under a slow supply ramp
+-------------------------------------
+
+A 1 ms supply ramp, in a scratch copy of the code_change bench with the change 30 us after the ramp,
+makes the loop regulate the replica in weak inversion. With the replica's leak a single 0.42/16 device,
+the open plates ended at +11.6 mV at ss_hot and the kick read -4.2 mV: the long gate's lower threshold
+left a ratio of about 4 between bank and replica where 32 was drawn. The replica leak is now a stack of
+eight devices with the msb leak's 0.25 um gate. The comparator could then settle with the replica at
+its threshold and restore near 0.2 V (ss_hot, 30 us after a 10 us ramp), so a 1.5 um square capacitor
+from restore to the replica kicks it a few millivolts down as restore falls. The replica was doubled to
+eight units, which keeps that kick, and with it the plates' rise between restore pulses, small.
+On the schematic the code_change bench now reads 0.21 to 0.23 mV at the four corners, and 0.20 to
+0.24 mV over 30 mismatch samples at each. The 1 ms ramp gives -0.27 to -0.80 mV, and 1 us and 100 us
+ramps, and en rising 50 us after a 10 us ramp, give 0.20 to 0.23 mV.
+
+Mismatch samples redrawn by new devices
+---------------------------------------
+
+The first restore loop took its tail current from a new line at the end of the bias cell. Every
+mismatch sample then changed, because ngspice draws mismatch in netlist order and the new devices came
+ahead of the conveyors. On the schematic the offset bench at tt moved from -14.06 and +16.28 mV to -13.40
+and +14.02 mV (mean less and plus three sigma), and thd at ff_cold from 0.274 to 0.481% to 0.261 to
+0.697%, while the runs without mismatch agreed to the fourth digit. The tail now mirrors bsink1, and
+plate_restore is the last instance of bluebiquad_core, so the conveyors and resistors draw the samples
+that they drew before and both benches repeat their earlier figures. A device added ahead of the
+conveyors, in the bias cell as well, redraws every mismatch row.
 
 Hand runs with another start-up file
 ------------------------------------
