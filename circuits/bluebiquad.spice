@@ -57,7 +57,7 @@ xr a b vss sky130_fd_pr__res_high_po w=1.41 l=85.64
 * Sized with the extracted conveyor, so that code 0 at ss_hot and code 15 at ff_cold clear 1.04 and
 * 0.96 MHz by about the same margin
 .subckt capacitor_n1 top trim3 trim2 trim1 trim0 restore vss
-xc top vss sky130_fd_pr__cap_mim_m3_1 w=48.7 l=48.7
+xc top vss sky130_fd_pr__cap_mim_m3_1 w=48.29 l=48.29
 xb top trim3 trim2 trim1 trim0 restore vss trim_bank
 * estimated wiring of the bank top plates
 cw top vss 30f
@@ -65,7 +65,7 @@ cw top vss 30f
 
 * out carries 2 pF less because the adc load makes it up
 .subckt capacitor_out top trim3 trim2 trim1 trim0 restore vss
-xc top vss sky130_fd_pr__cap_mim_m3_1 w=37.5 l=37.5
+xc top vss sky130_fd_pr__cap_mim_m3_1 w=36.96 l=36.96
 xb top trim3 trim2 trim1 trim0 restore vss trim_bank
 cw top vss 30f
 .ends capacitor_out
