@@ -35,10 +35,10 @@ xm8 btailn1 btailn1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=
 xm9 bcas1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xm10 bcas1 bcas1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* position 2: 9 uA xp tail, two 27 uA xn tails
+* position 2: 9 uA xp tail, two 23 uA xn tails
 xm11 btailp2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=2 ad=2.088 as=2.088 pd=14.98 ps=14.98
 xm12 btailp2 btailp2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm13 btailn2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=24.8 l=2 ad=7.192 as=7.192 pd=50.18 ps=50.18
+xm13 btailn2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=21.1 l=2 ad=6.119 as=6.119 pd=42.78 ps=42.78
 xm14 btailn2 btailn2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xm15 bcas2 pg vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xm16 bcas2 bcas2 vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=4 ad=0.493 as=0.493 pd=3.98 ps=3.98

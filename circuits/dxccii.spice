@@ -35,7 +35,7 @@ xm10 dn y ta ta sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.
 xm11 on vcm ta ta sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xm12 dn xns tb tb sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xm13 on vcm tb tb sky130_fd_pr__nfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* cascoded tails on their own line, about 27 uA each in u2 and 9 uA in u1, whose xn follower
+* cascoded tails on their own line, about 23 uA each in u2 and 9 uA in u1, whose xn follower
 * only drives a dummy load
 xm14 ca btailn vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
 xm15 cb btailn vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 ad=46.4 as=46.4 pd=320.58 ps=320.58
@@ -45,7 +45,7 @@ xm23 tb bcas cb vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 p
 * degenerated. l = 1 rather than 1.5 for a lower gate voltage and a higher mirror pole
 xm16 dn dn ld1 vdd sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
 xm17 on dn ld2 vdd sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58
-* 6.7 kohm drops 0.18 V at 27 uA
+* 6.7 kohm drops 0.15 V at 23 uA
 xrl1 vdd ld1 vss sky130_fd_pr__res_high_po w=2.85 l=58.5
 xrl2 vdd ld2 vss sky130_fd_pr__res_high_po w=2.85 l=58.5
 * 1.06 pF with 7.4 kohm. The pairs must supply this capacitor's current at the drivers' harmonics,

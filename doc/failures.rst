@@ -378,3 +378,14 @@ The ripple at 100 kHz is the followers' own: with quiet bias lines xn2 moves by 
 -40.4 dB of the ripple, flat from 1 kHz, and the figure moves by about 1.5 dB with the inverting
 follower's cascode bias. Only the 1 MHz figure depends on the bias, by about 2 dB. The row stays missed,
 and a fix belongs to the conveyor's first stages.
+
+Inverting-follower tails at the edge of saturation, extracted
+-------------------------------------------------------------
+
+u2's inverting-follower tails at 27 uA each, in place of 23 uA, gave 0.20% THD at ss_cold on the
+schematic but 0.58% with the drawn conveyor extracted, almost all second harmonic at xn2, with the
+deviation from a straight line at 0.84 mV against 0.28 mV on the schematic and 150 mV peak reading
+1.38%. The tails sat at 79 mV against a saturation voltage of 71 mV and the cascodes at 70 mV against
+60 mV, so the drawn cell's small differences moved them out of saturation. At 23 uA the extracted run
+reads 0.20%, 0.25 mV and 0.72% at ss_cold, and 109.4 uVrms of noise at ss_hot (signoff sim runs on
+the tree of the merge of the plate restore, extracted conveyor).
