@@ -11,7 +11,8 @@ A 4-bit binary bank in each capacitor trims f0 to 1.00 MHz. f0 is the frequency 
 90 degrees from its DC value of 180 degrees.
 
 The conveyor is drawn, DRC and LVS clean, and every row below simulates it extracted in both of its
-positions. Bias and the trim banks are transistors at schematic level with junction areas. The
+positions. Bias, the trim banks and the plate restore are transistors at schematic level with junction
+areas, and every net between blocks carries an estimated route load until the channel is drawn. The
 datasheet is doc/datasheet.md. The filter has no logic (the trim code and enable are pins), so there is
 no logic bench and no digital flow.
 
@@ -24,7 +25,8 @@ no logic bench and no digital flow.
                     xn - Rd1 - vcm    R2 || C2(trim)    xp - Rd2 - vcm    R3 || C3(trim)
                     zn - vcm          to vcm / vss      zp - vcm          to vcm / vss
 
- iref --> bias --> bsink, btail, bcas to each conveyor      trim3..trim0 --> both banks      en --> bias
+ iref --> bias --> bsrc, btailp, btailn, bcas to each conveyor   trim3..trim0 --> both banks   en --> bias
+ vcm --> plate_restore --> restore --> both banks
 ```
 
 The first stage uses the xp follower and its zp copy, the second the inverting xn follower and its zn
@@ -32,22 +34,23 @@ copy. Each unused X terminal drives a dummy 20 kOhm resistor to vcm, so no follo
 
 | block | file | contents |
 |---|---|---|
-| dxccii | circuits/dxccii.spice, layout/dxccii.py | xp follower (nfet pair, pfet common-source output, nfet sink), xn follower (differential difference pairs with cascoded tails), zp and zn copies; each follower senses its X through its own port (xps, xns), joined to X in bluebiquad |
-| bias | circuits/bias.spice | mirrors from iref to three lines a conveyor (sink, tail, cascode), enable switches and 2 MOhm pull-downs |
-| trim_bank | circuits/trim_bank.spice | 15 unit cap_mim_m3_1 in binary groups, bottom plates switched to vss by nfets |
-| bluebiquad | circuits/bluebiquad.spice | two conveyors, bias, six 20 kOhm resistors, fixed MIM capacitors and two banks |
+| dxccii | circuits/dxccii.spice, layout/dxccii.py | xp follower (nfet pair, nfet common-source driver under a pfet current source), xn follower (differential difference pairs with cascoded tails, same output stage), zp and zn copies; each follower senses its X through its own port (xps, xns), joined to X in bluebiquad |
+| bias | circuits/bias.spice | an always-on reference diode, a pfet master with a copy into a diode for each tail and cascode line, and level-shifted pfet diodes for the source lines; with en low every line keeps a trickle of about 1/800 of its current and the source lines are held at vdd |
+| trim_bank | circuits/trim_bank.spice | 15 unit cap_mim_m3_1 in binary groups, bottom plates switched to vss by nfets, and a leak nfet on each plate gated by restore |
+| plate_restore | circuits/plate_restore.spice | a replica of an open bank plate on vcm and a two-stage comparator that raises restore while the replica sits more than 33 to 45 mV above vss |
+| bluebiquad | circuits/bluebiquad.spice | two conveyors, bias, the plate restore, six 20 kOhm resistors, fixed MIM capacitors, two banks and estimated route loads |
 
 ## Results
 
 Every row is simulated in the filter's application circuit at four corners: tt (1.80 V, 27 C), ss_cold
 (ss, 1.71 V, -20 C, high R and C), ss_hot (ss, 1.71 V, 85 C, high R and C) and ff_cold (ff, 1.89 V,
 -20 C, low R and C). In the extracted run the drawn conveyor, extracted with its capacitance, stands as
-u1 and as u2 in every bench, while bias and the banks are schematics. The fixed capacitors are sized
-for the extracted conveyor. The schematic carries no wiring estimates: in the schematic run on commit
-8f2155d its X nodes read about 30 fF less than the extracted ones and f0 about 1 to 2% higher at every
-code. The table has no schematic column at present, since `make schematic` was not run on the commit
-of the extracted run below, whose fixed capacitors changed; that earlier schematic column is in this
-file at commit 2bbc615.
+u1 and as u2 in every bench, while bias, the banks and the plate restore are schematics. The fixed
+capacitors are sized for the extracted conveyor. The table has no schematic column, since `make
+schematic` was not run on the commit of the extracted run below. The rows beyond the specification
+(noise_target, stability_target, gain_margin_target, thd_target, the blocker, swing, psrr, supply,
+enable and code_kick rows, and the stretch rows that print drift, sources and the sampler) are the
+project's own receiver margins.
 
 <!-- results: made by doc/results.py, do not edit by hand -->
 Extracted: `signoff run signoff/bluebiquad.toml` on commit 7e5f5dc.
@@ -194,8 +197,8 @@ SPICE order: `bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 vdd vss`.
 | inp | input | filter input, centred on vcm, 100 mV peak |
 | out | output | high impedance (R3 with C3), drives the ADC sampling capacitance |
 | vcm | input | mid-rail reference from a low-impedance source; the resistor currents return into it |
-| iref | input | 10 uA sunk into an nfet diode |
-| en | input | high enables; low opens every bias branch and pulls the lines to vss |
+| iref | input | 10 uA sunk into an nfet diode that stays on while en is low |
+| en | input | high enables; low leaves every bias line at a trickle of about 1/800 of its current, so the output stays near vcm, and draws under 1 uA |
 | trim3..trim0 | input | code 0 to 15 for both banks; a higher code adds capacitance and lowers f0 |
 | vdd, vss | supply | 1.71 to 1.89 V, and ground |
 
@@ -214,7 +217,7 @@ SPICE order: `bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 vdd vss`.
 | model | benches/conveyor.sp, benches/passives.sp, benches/trim.sp, benches/model.py, model/ | the block benches' parameters, the model's f0 at every code, its search and coverage, f0_error_pct against the transistors at codes 0, 8 and 15, ideal_followers_f0_mhz and half_step_pct |
 | code_change | benches/code_change.sp | code_kick_mv and code_settle_us of the first code change after a supply ramp, and settled_kick_mv of a later one |
 | offset | benches/offset.sp | vout_mv after enable, 30 fixed-seed samples |
-| supply | benches/supply.sp | idd_ua after enable, and idd_off_ua, the largest supply current from 10 to 21 us after en falls |
+| supply | benches/supply.sp | idd_ua after enable, and idd_off_ua, the largest of eleven 1 us averages of the supply current from 10 to 21 us after en falls |
 | stability | benches/stability.sp, benches/margin.py | pm_deg and gm_db of each of the four follower loops, broken at its sense port by voltage and current injection (Tian's method) |
 | enable | benches/enable.sp | enable_high_mv and enable_low_mv, the output's excursion from its settled value after the first rise of en, and enable_settle_us, the time until it stays within 1 mV |
 | cell | benches/cell.sp, benches/linearity.py | X-node capacitance, follower bandwidths, stage gains, inverting-follower linearity and tail headroom |
@@ -224,7 +227,7 @@ SPICE order: `bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 vdd vss`.
 
 Every bench sits in the filter's application circuit (benches/fixture.spice): the mixer model behind
 1 kOhm, the 2 pF ADC load, vcm behind 10 Ohm, iref from a pfet mirror and digital pins through 1 kOhm.
-The benches that need a code (trim, thd, noise, filter) are plain decks with `.param code`, and
+The benches that need a code (trim, thd, noise, filter, blocker, swing, psrr, drift, sources, sampling) are plain decks with `.param code`, and
 benches/run.py picks the code and runs them through benches/deck.py. The measurement code (Fourier sums,
 f0, loop gain and margins, noise, trim search, block parameters) only reads results. It is in measure/
 with its tests in tests/.
@@ -269,7 +272,10 @@ doc/design_review.rst. `make gds` builds the layout alone.
 
 ## Open items
 
-signoff/pending lists what is not met, with reasons. bank_step is measured by the model and missed at
-every corner: with one shared 4-bit linear code the half step near code 0 stays above 2%, which three
-recorded attempts in doc/design_review.rst confirm. doc/failures.rst records
+signoff/pending lists what is not met, with reasons, and the parts of the plan that are not built yet
+(the fine trim bit, the current-mode and band-pass variants, and the drawing of every block and of the
+whole channel). bank_step is measured by the model and missed at every corner: with one shared 4-bit
+linear code the half step near code 0 stays above 2%, which three recorded attempts in
+doc/design_review.rst confirm. The supply rejection row is missed too; its attempts are in
+doc/failures.rst. doc/failures.rst records
 the failures met on the way and doc/design_review.rst the review findings with their status.

@@ -20,7 +20,8 @@ enable are pins.
                     xn - Rd1 - vcm    R2 || C2(trim)    xp - Rd2 - vcm    R3 || C3(trim)
                     zn - vcm          to vcm / vss      zp - vcm          to vcm / vss
 
- iref --> bias --> sink, tail and cascode lines to each conveyor   trim3..trim0 --> both banks
+ iref --> bias --> source, tail and cascode lines to each conveyor   trim3..trim0 --> both banks
+ vcm --> plate restore --> leaks of the open bank plates
 ```
 
 The first stage uses the xp follower of u1 and its zp copy, and the second the inverting xn follower of
@@ -33,8 +34,8 @@ u2 and its zn copy. Each unused X terminal drives a dummy 20 kOhm resistor to vc
 | inp | input | filter input, centred on vcm, 100 mV peak |
 | out | output | high impedance (R3 with C3), drives the ADC sampling capacitance |
 | vcm | input | mid-rail reference; the resistor currents return into it |
-| iref | input | 10 uA sunk into an nfet diode |
-| en | input | high enables; low opens every bias branch and pulls the lines to vss |
+| iref | input | 10 uA sunk into an nfet diode, which stays on while en is low |
+| en | input | high enables; low leaves every bias line at a trickle, so the output stays near vcm |
 | trim3..trim0 | input | code 0 to 15 for both banks; a higher code adds capacitance and lowers f0 |
 | vdd, vss | supply | 1.8 V and ground |
 
@@ -49,20 +50,28 @@ SPICE order: `bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 vdd vss`.
 | vcm | | vdd / 2 | | V |
 | iref | | 10 | | uA |
 | input amplitude around vcm | | | 100 | mV peak |
-| load at out | | 2 | | pF |
+| load at out | | 2 | | pF, not reset by the ADC |
 | source resistance at inp | | 1 | | kOhm |
 
 vcm must come from a low-impedance source: the six resistors return up to about 30 uA of signal current
-into it, and the benches drive it through 10 Ohm. iref must be sunk from a current source that cannot
-rise above vdd, such as a pfet mirror, because a disabled filter opens the reference diode. The trim
-pins and en are static logic levels at vdd and vss.
+into it, and the benches drive it through 10 Ohm. The sources bench gives the f0 shift with vcm
+driven through 100 Ohm and 1 kOhm, and with iref 20% low or high, at the code found with the nominal
+sources; the margins table below lists it at each corner. The trim must therefore be found with vcm
+and iref as they will be in use. iref should be sunk from a current source that cannot rise above
+vdd, such as a pfet mirror. The trim pins and en are static logic levels at vdd and vss.
+
+out is R3 with C3, about 20 kOhm with 6 pF, and must drive a load that keeps its charge: a
+continuous-time ADC input, a sampling ADC that does not reset its capacitor, or a buffer. A 2 pF
+sampling capacitor reset to vcm at every sample at 16 MS/s looks like about 31 kOhm across R3, and
+the sampling bench shows the DC gain and f0 that result (margins table, sampled rows).
 
 ## Electrical characteristics
 
 Every figure is simulated in the application circuit above at four corners: tt (1.80 V, 27 C), ss_cold
 (ss, 1.71 V, -20 C, high R and C), ss_hot (ss, 1.71 V, 85 C, high R and C) and ff_cold (ff, 1.89 V,
 -20 C, low R and C). The conveyor is the drawn cell, extracted with its capacitance, in both positions.
-Bias and the banks are schematics with junction areas. Min and max are over the corners named in the
+Bias, the banks and the plate restore are schematics with junction areas, with estimated route loads
+between the blocks. Min and max are over the corners named in the
 conditions, and typ is tt.
 
 <!-- results: made by doc/results.py, do not edit by hand -->
@@ -139,33 +148,40 @@ Enable and code changes:
 
 ## Trim
 
-The code is found at test by successive approximation from the MSB, with f0 measured at each trial
-code, followed by a choice between the code found and the next code up, whichever is nearer 1 MHz. The
-trim bench and the model run this same search. Since the bank adds equal steps of capacitance, the step
-in f0 is largest at code 0, and the half step there sets the trim's worst error. The corner spread of
-the RC product (about 1.77 to 1 with the followers' lag) needs the whole bank, so with 15 equal steps
-the half step near code 0 cannot fall below about 2.5%. The coverage table above gives, for each code,
-the scale of every resistor, against that corner's, over which the search picks that code.
+The code is found by successive approximation from the MSB, with f0 measured at each trial code,
+followed by a choice between the code found and the next code up, whichever is nearer 1 MHz. The trim
+bench and the model run this same search. Since the bank adds equal steps of capacitance, the step in
+f0 is largest at code 0, and the half step there sets the trim's worst error. The corner spread of the
+RC product (about 1.77 to 1 with the followers' lag) needs the whole bank, so with 15 equal steps the
+half step near code 0 cannot fall below about 2.5%. The coverage table above gives, for each code, the
+scale of every resistor, against that corner's, over which the search picks that code.
+
+f0 drifts with temperature, because res_high_po has a positive coefficient and the followers' lag
+grows as the die warms. A code found once at 27 C does not hold the 4% window over -20 to 85 C (the
+drift row of the margins table), so the search must be run in the system at its operating temperature
+against its reference clock, and again when the temperature has moved.
 
 ## Start-up and code changes
 
-The filter settles within the enable time given above after en rises. While the supply ramps, each bank
-capacitor whose switch is open has a floating bottom plate, which follows its top plate up. The first
-time that bit is switched on, the plate is pulled to vss and the filter node is kicked. The code_change
-bench ramps the supply in 10 us with en high at code 0, switches trim3 on 30 us later, off again, and
-on once more: in the run named above the first change kicked the output by -302 to -308 mV and the
-later one by at most 0.31 mV, as the start-up table shows, and the first settled within 1 mV in at
-most 1.56 us. Every bit should therefore be switched on once after power-up (code 15 for at least
-2 us) before the working code is applied and the filter is used.
+The filter settles within the enable time given above after en rises, with the excursions of the
+start-up table. While en is low every bias line keeps a trickle of its current, so the followers hold
+their X terminals and the output stays near vcm, and the supply current falls below 1 uA within 10 us.
+While the supply ramps, each bank capacitor whose switch is open has a floating bottom plate, which
+follows its top plate up. The plate restore watches a replica of such a plate on vcm and, while the
+replica sits more than 33 to 45 mV above vss, turns on a leak on every open plate until the plates are
+back at vss. The first code change after power-up therefore kicks the output no more than a later one
+(start-up table), and no power-up sequence is needed. The same happens whenever vcm moves the open
+plates by more than that threshold.
 
 ## Layout
 
 ![dxccii layout](dxccii_layout.png)
 
-The conveyor is drawn by layout/dxccii.py and measures 151.0 by 234.3 um (35,386 um2). Its DRC is clean
+The conveyor is drawn by layout/dxccii.py and measures 114.6 by 138.6 um (15,890 um2). Its DRC is clean
 in both decks and its LVS matches circuits/dxccii.spice. X, Z and the sense ports leave on the left
 edge, towards the resistors and banks, y, vcm and the bias lines on the top edge, and vdd and vss run as
-rails along the top and bottom. The filter's resistors, capacitors, banks and bias are not drawn.
+rails along the top and bottom. The filter's resistors, capacitors, banks, bias and plate restore are
+not drawn yet.
 
 ## Not met
 
