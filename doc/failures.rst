@@ -389,3 +389,29 @@ deviation from a straight line at 0.84 mV against 0.28 mV on the schematic and 1
 60 mV, so the drawn cell's small differences moved them out of saturation. At 23 uA the extracted run
 reads 0.20%, 0.25 mV and 0.72% at ss_cold, and 109.4 uVrms of noise at ss_hot (signoff sim runs on
 the tree of the merge of the plate restore, extracted conveyor).
+
+Supply rejection set by the first stages
+----------------------------------------
+
+With the bias lines held quiet, ripple on vdd still reaches out at about -36 dB at ss_cold, flat from
+1 kHz. A probe with the load mirrors' supply split from the rest showed the cause: the mirror's diode
+node follows vdd, so the input devices whose drains sit on it see the ripple on their drain voltage,
+while the output node is held by the nfet driver's gate. At ss_cold those devices have about 0.2 V
+across them and an output conductance of about 3 uS, three times that of the devices on the output
+side. The output stage of the first conveyor had its gate referred to vdd, which kept both sides alike.
+Three attempts on the conveyor, all at ss_cold on the schematic at code 3:
+
+#. Input pairs at twice their channel length (40/2 and 14/4): -36.1 dB at 100 kHz and -33.1 dB at
+   1 MHz, against -34.4 and -32.2 dB.
+#. In a scratch copy with ideal controlled sources, a cascode on every input device with its gate a
+   fixed step above its own tail, and each load diode's gate shifted 0.75 V below its drain so that the
+   cascodes have room: -72.8 dB at 1 kHz, -55.6 dB at 100 kHz and -41.0 dB at 1 MHz. The 1 MHz figure
+   is held by the followers' loop gain there, which leaves the ripple of the pfet sources.
+#. The same in transistors: cascodes gated by a small nfet diode on each tail node, fed from the
+   source line, and a level-shifting nfet follower with a sink on each load diode. -54.3 dB at 100 kHz
+   and -40.0 dB at 1 MHz, but the inverting follower's diode loop rang through the follower and the
+   loops lost their margin (-48 degrees at ss_cold before recompensation), and with a DC loop gain near
+   80 dB the loop-break bench's double injection no longer resolves the loop gain at its lowest
+   frequencies. This was set aside.
+
+The psrr row stays open. A fix needs both the cascoded first stages and more loop gain at 1 MHz.
