@@ -37,7 +37,7 @@ datasheet: deps
 
 # every bench with the conveyor from its schematic, for the readme's schematic column
 schematic: deps gds
-	$(SIM) ac trim thd noise filter model offset supply stability cell enable code_change --schematic --out build/schematic
+	$(SIM) ac trim thd noise filter model offset supply stability cell enable code_change blocker swing psrr drift sources sampling --schematic --out build/schematic
 
 # runs kept out of ci, recorded in doc/design_review.rst
 thd-mismatch: deps gds
@@ -49,7 +49,7 @@ cell-corners: deps gds
 # each block's shortest bench, the trim search and the filter beyond the four signed-off corners
 CROSSINGS := ss_cold_lowrc,ff_hot_lowvdd_highrc,ff_hot_lowrc,sf,fs
 crossings: deps gds
-	signoff sim benches/crossings.toml cell supply stability enable trim filter --corner $(CROSSINGS) --out build/crossings
+	signoff sim -j 4 benches/crossings.toml cell supply stability enable trim filter code_change --corner $(CROSSINGS) --out build/crossings
 
 clean:
 	rm -rf build
