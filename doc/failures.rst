@@ -225,8 +225,8 @@ The first restore loop took its tail current from a new line at the end of the b
 mismatch sample then changed, because ngspice draws mismatch in netlist order and the new devices came
 ahead of the conveyors. On the schematic the offset bench at tt moved from -14.06 and +16.28 mV to -13.40
 and +14.02 mV (mean less and plus three sigma), and thd at ff_cold from 0.274 to 0.481% to 0.261 to
-0.697%, while the runs without mismatch agreed to the fourth digit. The tail now mirrors bsink1, and
-plate_restore is the last instance of bluebiquad_core, so the conveyors and resistors draw the samples
+0.697%, while the runs without mismatch agreed to the fourth digit. The tail mirrored an existing
+line of the conveyor of the time (now u1's xp tail line, btailp1), and plate_restore is the last instance of bluebiquad_core, so the conveyors and resistors draw the samples
 that they drew before and both benches repeat their earlier figures. A device added ahead of the
 conveyors, in the bias cell as well, redraws every mismatch row.
 
