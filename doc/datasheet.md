@@ -58,7 +58,11 @@ into it, and the benches drive it through 10 Ohm. The sources bench gives the f0
 driven through 100 Ohm and 1 kOhm, and with iref 20% low or high, at the code found with the nominal
 sources; the margins table below lists it at each corner. The trim must therefore be found with vcm
 and iref as they will be in use. iref should be sunk from a current source that cannot rise above
-vdd, such as a pfet mirror. The trim pins and en are static logic levels at vdd and vss.
+vdd, such as a pfet mirror, and must be settled before en rises: with en high and iref arriving 40 us
+after the supply, a scratch deck of the design review on commit abed823 saw the output swing to
+-248 mV at ss_cold. While en is low the reference diode stays on, so iref still sinks its 10 uA, and
+the same review measured about 4.4 uA drawn from vcm at ff_cold besides 0.41 uA from vdd. The trim
+pins and en are static logic levels at vdd and vss.
 
 out is R3 with C3, about 20 kOhm with 6 pF, and must drive a load that keeps its charge: a
 continuous-time ADC input, a sampling ADC that does not reset its capacitor, or a buffer. A 2 pF
