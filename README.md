@@ -53,108 +53,171 @@ enable and code_kick rows, and the stretch rows that print drift, sources and th
 project's own receiver margins.
 
 <!-- results: made by doc/results.py, do not edit by hand -->
-Extracted: `signoff run signoff/bluebiquad.toml` on commit 7e5f5dc.
+Extracted: `signoff run signoff/bluebiquad.toml` on commit 5835de3.
 Each cell gives the worst value over the corners run, with its corner, and the status is that of
 the extracted run.
 
 | row | limit | unit | extracted | status |
 |---|---|---|---|---|
-| f0_trimmed | 0.96 to 1.04 | MHz | 0.9761 (ss_cold) | met |
-| f0_trimmed_2pct | 0.98 to 1.02 | MHz | 0.9761 (ss_cold) | missed at ss_cold (stretch) |
-| dc_gain | -0.5 to 0.5 | dB | -0.1081 (ss_hot) | met |
-| atten_10mhz | at least 35 | dB | 38.82 (ff_cold) | met |
-| thd | at most 1 | % | 0.3326 (ff_cold) | met |
-| thd_0p3 | at most 0.3 | % | 0.3326 (ff_cold) | missed at ff_cold (stretch) |
-| thd_mismatch | at most 1 | % | 0.6409 (ss_cold) | met |
-| noise | at most 150 | uVrms | 131.3 (ss_hot) | met |
-| offset | -25 to 25 | mV | -12.82 to 15.03 | met |
-| supply_current | at most 450 | uA | 170.6 (tt) | met |
-| main_typical | -0.5 to 0.5 | dB | -0.2284 (tt) | met |
-| main | -0.5 to 0.5 | dB | -0.3084 (ss_cold) | met |
-| stability | at least 60 | deg | 63.17 (ss_cold) | met |
-| model_f0 | -3 to 3 | % | 0.5451 (ff_cold) | met |
-| bank_step | at most 2 | % | 3.038 (ss_cold) | missed at tt, ss_cold, ss_hot, ff_cold |
-| code_change_settled | -1 to 1 | mV | 0.3074 (ff_cold) | met |
-| x_node_cap | at most 150 | fF | 95.46 (ss_hot) | met |
-| dda_linearity | at most 1 | mV | 0.1968 (ff_cold) | met |
-| enable_time | at most 5 | us | 3.305 (ss_cold) | met |
-| gain_margin | at least 10 | dB | 11.87 (ss_cold) | met |
+| f0_trimmed | 0.96 to 1.04 | MHz | 0.9844 (ss_hot) | met |
+| f0_trimmed_2pct | 0.98 to 1.02 | MHz | 0.9844 (ss_hot) | met |
+| dc_gain | -0.5 to 0.5 | dB | -0.2133 (ss_hot) | met |
+| atten_10mhz | at least 35 | dB | 39.31 (ff_cold) | met |
+| thd | at most 1 | % | 0.2506 (tt) | met |
+| thd_0p3 | at most 0.3 | % | 0.2506 (tt) | met |
+| thd_mismatch | at most 1 | % | 0.3759 (ff_cold) | met |
+| noise | at most 150 | uVrms | 109.4 (ss_hot) | met |
+| offset | -25 to 25 | mV | -5.359 to 10.49 | met |
+| supply_current | at most 450 | uA | 220.4 (tt) | met |
+| main_typical | -0.5 to 0.5 | dB | -0.2773 (tt) | met |
+| main | -0.5 to 0.5 | dB | -0.2935 (ss_hot) | met |
+| stability | at least 60 | deg | 68.66 (ss_cold) | met |
+| model_f0 | -3 to 3 | % | 0.7129 (ff_cold) | met |
+| bank_step | at most 2 | % | 3.149 (ss_cold) | missed at tt, ss_cold, ss_hot, ff_cold |
+| code_kick | -5 to 5 | mV | 0.263 (ss_hot) | met |
+| code_change_settled | -1 to 1 | mV | 0.3153 (ff_cold) | met |
+| supply_off | at most 1 | uA | 0.6396 (ss_hot) | met |
+| supply_current_target | at most 250 | uA | 220.4 (tt) | met |
+| x_node_cap | at most 150 | fF | 137.3 (ss_cold) | met |
+| dda_linearity | at most 1 | mV | 0.3137 (ss_hot) | met |
+| enable_time | at most 5 | us | 2.875 (ss_hot) | met |
+| enable_high | at most 150 | mV | 8.725 (ss_cold) | met |
+| enable_low | at least -150 | mV | -13.04 (ss_hot) | met |
+| gain_margin | at least 10 | dB | 14.15 (ss_cold) | met |
+| blocker_small | -0.5 to 0.5 | dB | -0.3226 (ss_hot) | met |
+| blocker_150 | at most 0.5 | dB | 0.2539 (ss_cold) | met |
+| swing_150 | at most 1 | % | 0.7386 (ff_cold) | met |
+| swing_200 | at most 1 | % | 4.289 (ff_cold) | missed at tt, ss_cold, ss_hot, ff_cold (stretch) |
+| psrr | at most -50 | dB | -32.54 (ss_cold) | missed at tt, ss_cold, ss_hot, ff_cold |
+| noise_target | at most 110 | uVrms | 109.4 (ss_hot) | met |
+| stability_target | at least 65 | deg | 68.66 (ss_cold) | met |
+| gain_margin_target | at least 12 | dB | 14.15 (ss_cold) | met |
+| thd_target | at most 0.3 | % | 0.2506 (tt) | met |
+| drift_window | at most 4 | % | 7.702 (tt) | missed at tt, ss_cold, ss_hot, ff_cold (stretch) |
+| sources_vcm_100 | -4 to 4 | % | 0.1927 (ff_cold) | met |
+| sources_vcm_1k | -4 to 4 | % | 2.12 (ff_cold) | met |
+| sources_iref_8 | -4 to 4 | % | -5.478 (ss_hot) | missed at tt, ss_hot (stretch) |
+| sources_iref_12 | -4 to 4 | % | 3.928 (ss_hot) | met |
+| sampled_dc_gain | -0.5 to 0.5 | dB | -4.712 (tt) | missed at tt (stretch) |
+| sampled_f0 | -4 to 4 | % | 28.87 (tt) | missed at tt (stretch) |
 
 The extracted run at each corner:
 
 | row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| f0_trimmed (MHz) | 0.9929 | 0.9761 | 0.9997 | 0.9975 |
-| f0_trimmed_2pct (MHz) | 0.9929 | 0.9761 | 0.9997 | 0.9975 |
-| dc_gain (dB) | -0.1059 | -0.0977 | -0.1081 | -0.108 |
-| atten_10mhz (dB) | 39.65 | 39.62 | 40.33 | 38.82 |
-| thd (%) | 0.2664 | 0.2629 | 0.2294 | 0.3326 |
-| thd_0p3 (%) | 0.2664 | 0.2629 | 0.2294 | 0.3326 |
-| thd_mismatch (%) | 0.5329 | 0.6409 | 0.4158 | 0.6289 |
-| noise (uVrms) | 114.2 |  | 131.3 |  |
-| offset (mV) | -12.82 to 15.03 |  |  |  |
-| supply_current (uA) | 170.6 |  |  |  |
-| main_typical (dB) | -0.2284 |  |  |  |
-| main (dB) | -0.2284 | -0.3084 | -0.2525 | -0.2161 |
-| stability (deg) | 67.64 | 63.17 | 69.97 | 66.56 |
-| model_f0 (%) | 0.4412 | 0.4079 | 0.3789 | 0.5451 |
-| bank_step (%) | 2.858 | 3.038 | 2.921 | 2.805 |
-| code_change_settled (mV) | 0.287 | 0.2703 | 0.2881 | 0.3074 |
-| x_node_cap (fF) | 92.7 | 95.24 | 95.46 | 90.53 |
-| dda_linearity (mV) | 0.1786 | 0.05192 | 0.09349 | 0.1968 |
-| enable_time (us) | 2.935 | 3.305 | 3.286 | 2.642 |
-| gain_margin (dB) | 14.32 | 11.87 | 14.63 | 14.32 |
+| f0_trimmed (MHz) | 0.9853 | 0.9863 | 0.9844 | 0.9959 |
+| f0_trimmed_2pct (MHz) | 0.9853 | 0.9863 | 0.9844 | 0.9959 |
+| dc_gain (dB) | -0.2 | -0.1476 | -0.2133 | -0.2053 |
+| atten_10mhz (dB) | 40.27 | 39.68 | 41.34 | 39.31 |
+| thd (%) | 0.2506 | 0.2048 | 0.1823 | 0.2446 |
+| thd_0p3 (%) | 0.2506 | 0.2048 | 0.1823 | 0.2446 |
+| thd_mismatch (%) | 0.3544 | 0.3143 | 0.2721 | 0.3759 |
+| noise (uVrms) | 94.88 |  | 109.4 |  |
+| offset (mV) | -5.359 to 10.49 |  |  |  |
+| supply_current (uA) | 220.4 |  |  |  |
+| main_typical (dB) | -0.2773 |  |  |  |
+| main (dB) | -0.2773 | -0.2508 | -0.2935 | -0.2777 |
+| stability (deg) | 73.06 | 68.66 | 74.02 | 71.23 |
+| model_f0 (%) | 0.6301 | 0.5466 | 0.5842 | 0.7129 |
+| bank_step (%) | 2.923 | 3.149 | 2.937 | 2.857 |
+| code_kick (mV) | 0.2586 | 0.241 | 0.263 | 0.2475 |
+| code_change_settled (mV) | 0.2931 | 0.2863 | 0.2916 | 0.3153 |
+| supply_off (uA) | 0.5737 | 0.496 | 0.6396 | 0.5408 |
+| supply_current_target (uA) | 220.4 |  |  |  |
+| x_node_cap (fF) | 129.8 | 137.3 | 132 | 128.7 |
+| dda_linearity (mV) | 0.2712 | 0.2537 | 0.3137 | 0.2106 |
+| enable_time (us) | 2.604 | 2.596 | 2.875 | 2.377 |
+| enable_high (mV) | 5.083 | 8.725 | 6.543 | 3.892 |
+| enable_low (mV) | -8.85 | -8.226 | -13.04 | -9.545 |
+| gain_margin (dB) | 16.54 | 14.15 | 16.31 | 17.07 |
+| blocker_small (dB) | -0.281 | -0.3089 | -0.3226 | -0.2518 |
+| blocker_150 (dB) | 0.04322 | 0.2539 | 0.1486 | -0.1265 |
+| swing_150 (%) | 0.5556 | 0.7169 | 0.5445 | 0.7386 |
+| swing_200 (%) | 1.65 | 2.367 | 1.395 | 4.289 |
+| psrr (dB) | -38 | -32.54 | -34.9 | -39.44 |
+| noise_target (uVrms) | 94.88 |  | 109.4 |  |
+| stability_target (deg) | 73.06 | 68.66 | 74.02 | 71.23 |
+| gain_margin_target (dB) | 16.54 | 14.15 | 16.31 | 17.07 |
+| thd_target (%) | 0.2506 | 0.2048 | 0.1823 | 0.2446 |
+| drift_window (%) | 7.702 | 6.839 | 6.839 | 6.375 |
+| sources_vcm_100 (%) | 0.1499 | 0.1554 | 0.1206 | 0.1927 |
+| sources_vcm_1k (%) | 1.659 | 1.721 | 1.252 | 2.12 |
+| sources_iref_8 (%) | -4.568 | -3.843 | -5.478 | -3.948 |
+| sources_iref_12 (%) | 3.178 | 2.498 | 3.928 | 2.699 |
+| sampled_dc_gain (dB) | -4.712 |  |  |  |
+| sampled_f0 (%) | 28.87 |  |  |  |
 
 Phase and gain margin of each follower loop, broken at its sense port (degrees / dB):
 
 | loop | view | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| u1.xp | extracted | 67.6 / 14.3 | 63.2 / 11.9 | 70.0 / 14.6 | 66.6 / 14.3 |
-| u1.xn | extracted | 70.4 / 19.8 | 70.4 / 18.6 | 71.8 / 20.0 | 67.8 / 20.4 |
-| u2.xp | extracted | 68.1 / 14.4 | 63.7 / 12.0 | 70.3 / 14.7 | 67.1 / 14.4 |
-| u2.xn | extracted | 70.5 / 19.8 | 70.5 / 18.6 | 71.9 / 20.0 | 67.9 / 20.3 |
+| u1.xp | extracted | 75.8 / 17.8 | 74.5 / 15.6 | 78.8 / 17.9 | 73.4 / 17.8 |
+| u1.xn | extracted | 75.4 / 22.7 | 75.2 / 20.1 | 78.0 / 22.6 | 73.1 / 23.2 |
+| u2.xp | extracted | 81.2 / 24.1 | 80.5 / 21.9 | 83.1 / 24.6 | 79.7 / 23.7 |
+| u2.xn | extracted | 73.1 / 16.5 | 68.7 / 14.2 | 74.0 / 16.3 | 71.2 / 17.1 |
 
 Trim at each corner, from the trim and model benches of the extracted run:
 
 | corner | f0 code 0 (MHz) | f0 code 8 (MHz) | f0 code 15 (MHz) | code chosen (model's) | trimmed f0 (MHz) | model error at 0 / 8 / 15 (%) | model f0 code 8, ideal followers (MHz) | half step (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.3365 | 0.9142 | 0.7165 | 6 (6) | 0.9929 | +0.44 / +0.22 / +0.17 | 1.0298 | 2.86 |
-| ss_cold | 1.1586 | 0.7722 | 0.5979 | 3 (3) | 0.9761 | +0.41 / +0.24 / +0.21 | 0.8417 | 3.04 |
-| ss_hot | 1.0597 | 0.7143 | 0.5560 | 1 (1) | 0.9997 | +0.38 / +0.20 / +0.18 | 0.7978 | 2.92 |
-| ff_cold | 1.6995 | 1.1856 | 0.9381 | 13 (13) | 0.9975 | +0.55 / +0.26 / +0.17 | 1.3616 | 2.81 |
+| tt | 1.3258 | 0.9073 | 0.7117 | 6 (6) | 0.9853 | +0.63 / +0.41 / +0.33 | 1.0642 | 2.92 |
+| ss_cold | 1.1739 | 0.7780 | 0.6010 | 3 (3) | 0.9863 | +0.55 / +0.39 / +0.35 | 0.8702 | 3.15 |
+| ss_hot | 1.0431 | 0.7054 | 0.5503 | 1 (1) | 0.9844 | +0.58 / +0.40 / +0.35 | 0.8257 | 2.94 |
+| ff_cold | 1.7013 | 1.1842 | 0.9365 | 13 (13) | 0.9959 | +0.71 / +0.45 / +0.34 | 1.4069 | 2.86 |
 
 Resistor scale, against the corner's own, that each code covers in the model's production search:
 
 | code | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0 | 1.362 to 1.407 | 1.147 to 1.186 | 1.040 to 1.075 | 1.806 to 1.863 |
-| 1 | 1.278 to 1.360 | 1.072 to 1.145 | 0.972 to 1.038 | 1.696 to 1.803 |
-| 2 | 1.202 to 1.275 | 1.008 to 1.070 | 0.913 to 0.970 | 1.599 to 1.694 |
-| 3 | 1.134 to 1.200 | 0.951 to 1.006 | 0.862 to 0.912 | 1.513 to 1.597 |
-| 4 | 1.075 to 1.132 | 0.898 to 0.949 | 0.814 to 0.860 | 1.436 to 1.510 |
-| 5 | 1.020 to 1.073 | 0.852 to 0.896 | 0.772 to 0.813 | 1.366 to 1.434 |
-| 6 | 0.973 to 1.019 | 0.811 to 0.850 | 0.735 to 0.771 | 1.304 to 1.364 |
-| 7 | 0.927 to 0.971 | 0.773 to 0.809 | 0.701 to 0.734 | 1.244 to 1.301 |
-| 8 | 0.888 to 0.925 | 0.738 to 0.772 | 0.670 to 0.700 | 1.191 to 1.242 |
-| 9 | 0.851 to 0.886 | 0.707 to 0.737 | 0.641 to 0.668 | 1.143 to 1.189 |
-| 10 | 0.817 to 0.849 | 0.678 to 0.705 | 0.615 to 0.640 | 1.098 to 1.141 |
-| 11 | 0.785 to 0.815 | 0.651 to 0.676 | 0.590 to 0.613 | 1.057 to 1.096 |
-| 12 | 0.755 to 0.784 | 0.626 to 0.650 | 0.568 to 0.589 | 1.019 to 1.055 |
-| 13 | 0.729 to 0.754 | 0.604 to 0.625 | 0.548 to 0.567 | 0.983 to 1.017 |
-| 14 | 0.703 to 0.727 | 0.582 to 0.603 | 0.528 to 0.547 | 0.949 to 0.981 |
-| 15 | 0.691 to 0.702 | 0.572 to 0.581 | 0.518 to 0.527 | 0.933 to 0.948 |
+| 0 | 1.371 to 1.417 | 1.172 to 1.212 | 1.026 to 1.061 | 1.845 to 1.905 |
+| 1 | 1.280 to 1.368 | 1.092 to 1.169 | 0.956 to 1.024 | 1.730 to 1.842 |
+| 2 | 1.202 to 1.278 | 1.022 to 1.090 | 0.895 to 0.954 | 1.624 to 1.726 |
+| 3 | 1.131 to 1.200 | 0.960 to 1.020 | 0.841 to 0.893 | 1.534 to 1.621 |
+| 4 | 1.071 to 1.129 | 0.907 to 0.958 | 0.794 to 0.839 | 1.453 to 1.531 |
+| 5 | 1.015 to 1.069 | 0.859 to 0.905 | 0.752 to 0.793 | 1.380 to 1.451 |
+| 6 | 0.964 to 1.013 | 0.814 to 0.857 | 0.713 to 0.750 | 1.312 to 1.377 |
+| 7 | 0.918 to 0.962 | 0.775 to 0.813 | 0.679 to 0.712 | 1.252 to 1.310 |
+| 8 | 0.877 to 0.917 | 0.741 to 0.773 | 0.649 to 0.677 | 1.197 to 1.250 |
+| 9 | 0.841 to 0.875 | 0.708 to 0.739 | 0.620 to 0.647 | 1.147 to 1.195 |
+| 10 | 0.806 to 0.839 | 0.677 to 0.706 | 0.594 to 0.619 | 1.101 to 1.145 |
+| 11 | 0.774 to 0.804 | 0.650 to 0.676 | 0.569 to 0.592 | 1.058 to 1.099 |
+| 12 | 0.744 to 0.772 | 0.625 to 0.648 | 0.548 to 0.568 | 1.019 to 1.056 |
+| 13 | 0.717 to 0.743 | 0.601 to 0.624 | 0.527 to 0.547 | 0.983 to 1.017 |
+| 14 | 0.691 to 0.716 | 0.580 to 0.600 | 0.508 to 0.526 | 0.948 to 0.981 |
+| 15 | 0.679 to 0.690 | 0.569 to 0.579 | 0.499 to 0.507 | 0.931 to 0.947 |
 
 Enable and code changes, from the enable and code_change benches of the extracted run:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| excursion above, after en rises (mV) | 767.7 | 724.2 | 713.9 | 814.9 |
-| excursion below, after en rises (mV) | -186.2 | -203.4 | -212.7 | -157 |
-| time to within 1 mV, after en rises (us) | 2.935 | 3.305 | 3.286 | 2.642 |
-| floating msb plate before the first change (mV) | 884.6 | 842.9 | 842.4 | 926.2 |
-| kick of the first code change after power-up (mV) | -306.4 | -303.2 | -302 | -308.3 |
-| time to within 1 mV after it (us) | 1.219 | 1.479 | 1.563 | 0.9236 |
-| kick of a later change (mV) | 0.287 | 0.2703 | 0.2881 | 0.3074 |
+| excursion above, after en rises (mV) | 5.083 | 8.725 | 6.543 | 3.892 |
+| excursion below, after en rises (mV) | -8.85 | -8.226 | -13.04 | -9.545 |
+| time to within 1 mV, after en rises (us) | 2.604 | 2.596 | 2.875 | 2.377 |
+| floating msb plate before the first change (mV) | -0.4473 | -0.3972 | -0.4438 | -0.4525 |
+| kick of the first code change after power-up (mV) | 0.2586 | 0.241 | 0.263 | 0.2475 |
+| time to within 1 mV after it (us) | 0 | 0 | 0 | 0 |
+| kick of a later change (mV) | 0.2931 | 0.2863 | 0.2916 | 0.3153 |
+
+Receiver margins, from the extracted run:
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| output noise, 10 kHz to 2 MHz (uVrms) | 94.88 |  | 109.4 |  |
+| THD, 100 mV peak (%) | 0.2506 | 0.2048 | 0.1823 | 0.2446 |
+| THD, 150 mV peak (%) | 0.5556 | 0.7169 | 0.5445 | 0.7386 |
+| THD, 200 mV peak (%) | 1.65 | 2.367 | 1.395 | 4.289 |
+| 10 mV tone beside a 90 mV 10 MHz blocker, gain (dB) | -0.281 | -0.3089 | -0.3226 | -0.2518 |
+| 50 mV tone beside a 150 mV 10 MHz blocker, loss (dB) | 0.04322 | 0.2539 | 0.1486 | -0.1265 |
+| ripple on vdd to out, 100 kHz (dB) | -41.26 | -35.37 | -39.24 | -42.96 |
+| ripple on vdd to out, 1 MHz (dB) | -38 | -32.54 | -34.9 | -39.44 |
+| supply current from 10 us after en falls (uA) | 0.5737 | 0.496 | 0.6396 | 0.5408 |
+| largest f0 error with the code found at 27 C and 1.80 V (%) | 7.702 | 6.839 | 6.839 | 6.375 |
+| f0 shift, vcm through 100 Ohm (%) | 0.1499 | 0.1554 | 0.1206 | 0.1927 |
+| f0 shift, vcm through 1 kOhm (%) | 1.659 | 1.721 | 1.252 | 2.12 |
+| f0 shift, iref 8 uA (%) | -4.568 | -3.843 | -5.478 | -3.948 |
+| f0 shift, iref 12 uA (%) | 3.178 | 2.498 | 3.928 | 2.699 |
+| DC gain with a 2 pF sampler reset at 16 MS/s (dB) | -4.712 |  |  |  |
+| f0 shift with that sampler (%) | 28.87 |  |  |  |
 <!-- end of results -->
 
 The trim table gives the code that the production search chose at each corner and the untrimmed f0

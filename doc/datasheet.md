@@ -79,69 +79,90 @@ between the blocks. Min and max are over the corners named in the
 conditions, and typ is tt.
 
 <!-- results: made by doc/results.py, do not edit by hand -->
-Over the corners tt, ss_cold, ss_hot and ff_cold, from `signoff run signoff/bluebiquad.toml` on commit 7e5f5dc, with the conveyor extracted:
+Over the corners tt, ss_cold, ss_hot and ff_cold, from `signoff run signoff/bluebiquad.toml` on commit 5835de3, with the conveyor extracted:
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
-| f0 before trim, code 0 |  | 1.06 | 1.337 | 1.7 | MHz |
-| f0 before trim, code 8 |  | 0.7143 | 0.9142 | 1.186 | MHz |
-| f0 before trim, code 15 |  | 0.556 | 0.7165 | 0.9381 | MHz |
-| f0 after trim | code from the production search | 0.9761 | 0.9929 | 0.9997 | MHz |
-| DC gain |  | -0.1081 | -0.1059 | -0.0977 | dB |
-| attenuation at 10 MHz | below the DC gain, trimmed | 38.82 | 39.65 | 40.33 | dB |
-| THD | 100 kHz, 100 mV peak, trimmed | 0.2294 | 0.2664 | 0.3326 | % |
-| THD under mismatch | as THD, 30 fixed-seed samples a corner | 0.2255 |  | 0.6409 | % |
-| output noise | 10 kHz to 2 MHz, tt and ss_hot | 114.2 | 114.2 | 131.3 | uVrms |
-| output offset | mean -3 and +3 sigma of 30 samples, tt | -12.82 |  | 15.03 | mV |
-| supply current | en high, tt | 170.6 | 170.6 | 170.6 | uA |
-| supply current, disabled | en low, tt |  | 0.0001001 |  | uA |
-| phase margin | every follower loop | 63.17 |  | 71.9 | deg |
-| gain margin | every follower loop | 11.87 |  | 20.36 | dB |
-| enable time | en rising to within 1 mV | 2.642 | 2.935 | 3.305 | us |
-| tone gain with a blocker | 50 mV at 100 kHz with 50 mV at 10 MHz | -0.3084 | -0.2284 | -0.2161 | dB |
-| model f0 error | codes 0, 8 and 15 | 0.1652 |  | 0.5451 | % |
+| f0 before trim, code 0 |  | 1.043 | 1.326 | 1.701 | MHz |
+| f0 before trim, code 8 |  | 0.7054 | 0.9073 | 1.184 | MHz |
+| f0 before trim, code 15 |  | 0.5503 | 0.7117 | 0.9365 | MHz |
+| f0 after trim | code from the production search | 0.9844 | 0.9853 | 0.9959 | MHz |
+| DC gain |  | -0.2133 | -0.2 | -0.1476 | dB |
+| attenuation at 10 MHz | below the DC gain, trimmed | 39.31 | 40.27 | 41.34 | dB |
+| THD | 100 kHz, 100 mV peak, trimmed | 0.1823 | 0.2506 | 0.2506 | % |
+| THD under mismatch | as THD, 30 fixed-seed samples a corner | 0.1366 |  | 0.3759 | % |
+| output noise | 10 kHz to 2 MHz, tt and ss_hot | 94.88 | 94.88 | 109.4 | uVrms |
+| output offset | mean -3 and +3 sigma of 30 samples, tt | -5.359 |  | 10.49 | mV |
+| supply current | en high, tt | 220.4 | 220.4 | 220.4 | uA |
+| supply current, disabled | from 10 us after en falls | 0.496 | 0.5737 | 0.6396 | uA |
+| phase margin | every follower loop | 68.66 |  | 83.07 | deg |
+| gain margin | every follower loop | 14.15 |  | 24.57 | dB |
+| enable time | en rising to within 1 mV | 2.377 | 2.604 | 2.875 | us |
+| tone gain with a blocker | 50 mV at 100 kHz with 50 mV at 10 MHz | -0.2935 | -0.2773 | -0.2508 | dB |
+| model f0 error | codes 0, 8 and 15 | 0.3317 |  | 0.7129 | % |
 
 Resistor scale that each code covers in the model's production search, at each corner:
 
 | code | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0 | 1.362 to 1.407 | 1.147 to 1.186 | 1.040 to 1.075 | 1.806 to 1.863 |
-| 1 | 1.278 to 1.360 | 1.072 to 1.145 | 0.972 to 1.038 | 1.696 to 1.803 |
-| 2 | 1.202 to 1.275 | 1.008 to 1.070 | 0.913 to 0.970 | 1.599 to 1.694 |
-| 3 | 1.134 to 1.200 | 0.951 to 1.006 | 0.862 to 0.912 | 1.513 to 1.597 |
-| 4 | 1.075 to 1.132 | 0.898 to 0.949 | 0.814 to 0.860 | 1.436 to 1.510 |
-| 5 | 1.020 to 1.073 | 0.852 to 0.896 | 0.772 to 0.813 | 1.366 to 1.434 |
-| 6 | 0.973 to 1.019 | 0.811 to 0.850 | 0.735 to 0.771 | 1.304 to 1.364 |
-| 7 | 0.927 to 0.971 | 0.773 to 0.809 | 0.701 to 0.734 | 1.244 to 1.301 |
-| 8 | 0.888 to 0.925 | 0.738 to 0.772 | 0.670 to 0.700 | 1.191 to 1.242 |
-| 9 | 0.851 to 0.886 | 0.707 to 0.737 | 0.641 to 0.668 | 1.143 to 1.189 |
-| 10 | 0.817 to 0.849 | 0.678 to 0.705 | 0.615 to 0.640 | 1.098 to 1.141 |
-| 11 | 0.785 to 0.815 | 0.651 to 0.676 | 0.590 to 0.613 | 1.057 to 1.096 |
-| 12 | 0.755 to 0.784 | 0.626 to 0.650 | 0.568 to 0.589 | 1.019 to 1.055 |
-| 13 | 0.729 to 0.754 | 0.604 to 0.625 | 0.548 to 0.567 | 0.983 to 1.017 |
-| 14 | 0.703 to 0.727 | 0.582 to 0.603 | 0.528 to 0.547 | 0.949 to 0.981 |
-| 15 | 0.691 to 0.702 | 0.572 to 0.581 | 0.518 to 0.527 | 0.933 to 0.948 |
+| 0 | 1.371 to 1.417 | 1.172 to 1.212 | 1.026 to 1.061 | 1.845 to 1.905 |
+| 1 | 1.280 to 1.368 | 1.092 to 1.169 | 0.956 to 1.024 | 1.730 to 1.842 |
+| 2 | 1.202 to 1.278 | 1.022 to 1.090 | 0.895 to 0.954 | 1.624 to 1.726 |
+| 3 | 1.131 to 1.200 | 0.960 to 1.020 | 0.841 to 0.893 | 1.534 to 1.621 |
+| 4 | 1.071 to 1.129 | 0.907 to 0.958 | 0.794 to 0.839 | 1.453 to 1.531 |
+| 5 | 1.015 to 1.069 | 0.859 to 0.905 | 0.752 to 0.793 | 1.380 to 1.451 |
+| 6 | 0.964 to 1.013 | 0.814 to 0.857 | 0.713 to 0.750 | 1.312 to 1.377 |
+| 7 | 0.918 to 0.962 | 0.775 to 0.813 | 0.679 to 0.712 | 1.252 to 1.310 |
+| 8 | 0.877 to 0.917 | 0.741 to 0.773 | 0.649 to 0.677 | 1.197 to 1.250 |
+| 9 | 0.841 to 0.875 | 0.708 to 0.739 | 0.620 to 0.647 | 1.147 to 1.195 |
+| 10 | 0.806 to 0.839 | 0.677 to 0.706 | 0.594 to 0.619 | 1.101 to 1.145 |
+| 11 | 0.774 to 0.804 | 0.650 to 0.676 | 0.569 to 0.592 | 1.058 to 1.099 |
+| 12 | 0.744 to 0.772 | 0.625 to 0.648 | 0.548 to 0.568 | 1.019 to 1.056 |
+| 13 | 0.717 to 0.743 | 0.601 to 0.624 | 0.527 to 0.547 | 0.983 to 1.017 |
+| 14 | 0.691 to 0.716 | 0.580 to 0.600 | 0.508 to 0.526 | 0.948 to 0.981 |
+| 15 | 0.679 to 0.690 | 0.569 to 0.579 | 0.499 to 0.507 | 0.931 to 0.947 |
 
 Trim at each corner:
 
 | corner | f0 code 0 (MHz) | f0 code 8 (MHz) | f0 code 15 (MHz) | code chosen (model's) | trimmed f0 (MHz) | model error at 0 / 8 / 15 (%) | model f0 code 8, ideal followers (MHz) | half step (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.3365 | 0.9142 | 0.7165 | 6 (6) | 0.9929 | +0.44 / +0.22 / +0.17 | 1.0298 | 2.86 |
-| ss_cold | 1.1586 | 0.7722 | 0.5979 | 3 (3) | 0.9761 | +0.41 / +0.24 / +0.21 | 0.8417 | 3.04 |
-| ss_hot | 1.0597 | 0.7143 | 0.5560 | 1 (1) | 0.9997 | +0.38 / +0.20 / +0.18 | 0.7978 | 2.92 |
-| ff_cold | 1.6995 | 1.1856 | 0.9381 | 13 (13) | 0.9975 | +0.55 / +0.26 / +0.17 | 1.3616 | 2.81 |
+| tt | 1.3258 | 0.9073 | 0.7117 | 6 (6) | 0.9853 | +0.63 / +0.41 / +0.33 | 1.0642 | 2.92 |
+| ss_cold | 1.1739 | 0.7780 | 0.6010 | 3 (3) | 0.9863 | +0.55 / +0.39 / +0.35 | 0.8702 | 3.15 |
+| ss_hot | 1.0431 | 0.7054 | 0.5503 | 1 (1) | 0.9844 | +0.58 / +0.40 / +0.35 | 0.8257 | 2.94 |
+| ff_cold | 1.7013 | 1.1842 | 0.9365 | 13 (13) | 0.9959 | +0.71 / +0.45 / +0.34 | 1.4069 | 2.86 |
 
 Enable and code changes:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| excursion above, after en rises (mV) | 767.7 | 724.2 | 713.9 | 814.9 |
-| excursion below, after en rises (mV) | -186.2 | -203.4 | -212.7 | -157 |
-| time to within 1 mV, after en rises (us) | 2.935 | 3.305 | 3.286 | 2.642 |
-| floating msb plate before the first change (mV) | 884.6 | 842.9 | 842.4 | 926.2 |
-| kick of the first code change after power-up (mV) | -306.4 | -303.2 | -302 | -308.3 |
-| time to within 1 mV after it (us) | 1.219 | 1.479 | 1.563 | 0.9236 |
-| kick of a later change (mV) | 0.287 | 0.2703 | 0.2881 | 0.3074 |
+| excursion above, after en rises (mV) | 5.083 | 8.725 | 6.543 | 3.892 |
+| excursion below, after en rises (mV) | -8.85 | -8.226 | -13.04 | -9.545 |
+| time to within 1 mV, after en rises (us) | 2.604 | 2.596 | 2.875 | 2.377 |
+| floating msb plate before the first change (mV) | -0.4473 | -0.3972 | -0.4438 | -0.4525 |
+| kick of the first code change after power-up (mV) | 0.2586 | 0.241 | 0.263 | 0.2475 |
+| time to within 1 mV after it (us) | 0 | 0 | 0 | 0 |
+| kick of a later change (mV) | 0.2931 | 0.2863 | 0.2916 | 0.3153 |
+
+Receiver margins at each corner:
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| output noise, 10 kHz to 2 MHz (uVrms) | 94.88 |  | 109.4 |  |
+| THD, 100 mV peak (%) | 0.2506 | 0.2048 | 0.1823 | 0.2446 |
+| THD, 150 mV peak (%) | 0.5556 | 0.7169 | 0.5445 | 0.7386 |
+| THD, 200 mV peak (%) | 1.65 | 2.367 | 1.395 | 4.289 |
+| 10 mV tone beside a 90 mV 10 MHz blocker, gain (dB) | -0.281 | -0.3089 | -0.3226 | -0.2518 |
+| 50 mV tone beside a 150 mV 10 MHz blocker, loss (dB) | 0.04322 | 0.2539 | 0.1486 | -0.1265 |
+| ripple on vdd to out, 100 kHz (dB) | -41.26 | -35.37 | -39.24 | -42.96 |
+| ripple on vdd to out, 1 MHz (dB) | -38 | -32.54 | -34.9 | -39.44 |
+| supply current from 10 us after en falls (uA) | 0.5737 | 0.496 | 0.6396 | 0.5408 |
+| largest f0 error with the code found at 27 C and 1.80 V (%) | 7.702 | 6.839 | 6.839 | 6.375 |
+| f0 shift, vcm through 100 Ohm (%) | 0.1499 | 0.1554 | 0.1206 | 0.1927 |
+| f0 shift, vcm through 1 kOhm (%) | 1.659 | 1.721 | 1.252 | 2.12 |
+| f0 shift, iref 8 uA (%) | -4.568 | -3.843 | -5.478 | -3.948 |
+| f0 shift, iref 12 uA (%) | 3.178 | 2.498 | 3.928 | 2.699 |
+| DC gain with a 2 pF sampler reset at 16 MS/s (dB) | -4.712 |  |  |  |
+| f0 shift with that sampler (%) | 28.87 |  |  |  |
 <!-- end of results -->
 
 ![response at codes 0, 8 and 15](response.png)
@@ -189,11 +210,15 @@ not drawn yet.
 
 ## Not met
 
-Figures from `signoff run signoff/bluebiquad.toml` on commit 7e5f5dc, the run of the tables above.
+Figures from `signoff run signoff/bluebiquad.toml` on commit 5835de3, the run of the tables above.
 
-- bank_step (at most 2%): the model's largest half step over the spread that the bank covers is 2.86%
-  at tt, 3.04% at ss_cold, 2.92% at ss_hot and 2.81% at ff_cold, near code 0 at every corner. With one
+- bank_step (at most 2%): the model's largest half step over the spread that the bank covers is 2.92%
+  at tt, 3.15% at ss_cold, 2.94% at ss_hot and 2.86% at ff_cold, near code 0 at every corner. With one
   shared 4-bit code of equal capacitance steps over an RC spread of about 1.77 to 1 it cannot fall
   below about 2.5%; three changes within the bank were tried and none met it.
-- Stretch goals: f0 after trim within 2% is missed at ss_cold (0.9761 MHz, code 3), and THD of at most
-  0.3% is missed at ff_cold (0.3326%).
+- Supply rejection (a project row, at most -50 dB): -35.4 dB at 100 kHz and -32.5 dB at 1 MHz at
+  ss_cold, -41.3 and -38.0 dB at tt. The input devices on each load mirror's diode side see the ripple
+  on their drains, while the follower's output node is held by its nfet driver.
+- Stretch rows: THD at 200 mV peak (1.4 to 4.3%), f0 with the code found at 27 C over temperature and
+  supply (6.4 to 7.7% from 1 MHz), f0 with iref 20% low (-4.6% at tt, -5.5% at ss_hot), and the
+  resetting sampler on out (-4.7 dB and +28.9% at tt). These bound the conditions stated above.
