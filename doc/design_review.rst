@@ -6,17 +6,20 @@ again later by a second review of the plan. Both worked by hand from the kit's m
 keeps each finding with its failing case, its severity, the fix that was built or the reason for none,
 and the bench or run that covers it. DR1 to DR8 come from the first review and DR9 and DR10 from the
 second. L1 to L6 come from the review of the first cut, which simulated the whole filter at the four
-corners.
+corners, R1 to R8 from the review of the drawn filter, and M1 to M5 from the review of the plan beyond
+the specification. R9 to R16 come from a review of the receiver margins as built, by a reviewer who had
+no part in that work and was given the specification, the plan and a description of its three changes
+to the architecture (the conveyor's output stage, the bias network and the plate restore). It worked
+on the tree of commit abed823, by hand calculation from the kit's model files and by scratch benches
+of its own, which are not kept in the project.
 
-Figures named "signoff run" come from ``signoff run signoff/bluebiquad.toml`` (the run of ``.ci/run``)
-on commit 88050a4, at the four corners tt, ss_cold, ss_hot and ff_cold, with the drawn conveyor
-extracted in both positions. Figures named "schematic run" come from ``signoff sim
-signoff/bluebiquad.toml ac trim thd noise filter offset supply stability cell enable --schematic`` on
-commit 8f2155d, whose circuits are those of 88050a4. Figures named ``make thd-mismatch`` and ``make
-crossings`` come from those targets, which are kept out of CI. Figures named "model-work run" come from
-``signoff run signoff/bluebiquad.toml`` (the run of ``.ci/run`` on a clean clone) on commit 7e5f5dc,
-whose fixed capacitors are about 130 fF smaller than those of 88050a4 and whose f0 is read from the DC
-phase (doc/failures.rst, "f0 read from the phase at 10 kHz").
+Figures named "margins run" come from ``signoff run signoff/bluebiquad.toml`` in ``.ci/run`` on a clean
+clone of commit 5835de3, at the four corners tt, ss_cold, ss_hot and ff_cold, with the redrawn conveyor
+extracted in both positions and bias, banks and plate restore as schematics. Figures named "review run"
+come from the scratch benches of the margins review on commit abed823, whose circuits and benches are
+those of 5835de3. Figures named ``make crossings``
+come from that target on commit 1b29e40. Figures of the earlier circuits keep the commits named in
+their rows and in doc/failures.rst.
 
 .. list-table::
    :header-rows: 1
@@ -31,177 +34,287 @@ phase (doc/failures.rst, "f0 read from the phase at 10 kHz").
      - A Miller capacitor across the output device puts about 0.6 pF on X. Its current is copied to Z,
        which gives a zero near 13 MHz in each stage, raises f0 and costs attenuation at 10 MHz.
      - high
-     - Each follower is compensated at its first-stage output by a MIM capacitor to vdd in series
-       with a res_high_po resistor (1.6 pF with 1.4 kOhm on the xp side, 1.0 pF with 6.5 kOhm on the
-       xn side). X carries only device, resistor and wiring capacitance. Each
-       unused X drives a dummy 20 kOhm to vcm.
-     - cell bench, row x_node_cap (project row, at most 150 fF), signoff run: 63 to 95 fF over the
-       corners. Follower bandwidths 12.7 to 22.1 MHz. stability bench: 63.2 degrees worst (xp loops at
-       ss_cold). trim bench: ff_cold code 15 at 0.945 MHz, ss_hot code 0 at 1.053 MHz. Attenuation at
-       10 MHz 39.0 dB worst.
+     - Each follower is compensated at its first-stage output by a MIM capacitor to vss, the nfet
+       drivers' source rail, in series with a res_high_po resistor (1.8 pF with 1.4 kOhm on the xp side,
+       1.06 pF with 7.4 kOhm on the xn side). X carries only device, resistor and route capacitance.
+       Each unused X drives a dummy 20 kOhm to vcm.
+     - cell bench, row x_node_cap (at most 150 fF, with the 15 fF route estimate on every X net): 128.7
+       to 137.3 fF (margins run). stability bench: 68.7 degrees worst. trim bench: ss_hot code 0 at
+       1.043 MHz, ff_cold code 15 at 0.937 MHz. Attenuation at 10 MHz 39.3 dB worst.
    * - DR2
      - The inverting follower's pairs each take the whole 100 mV. Their common modes and tail voltages
        move apart by the signal, which gives 0.75 to 1.6% of THD at ss_cold with plain tails.
      - high
-     - Pairs in isolated p-wells with their bodies tied to their tails. Each tail is cascoded, with the
-       tail and cascode gates on bias lines of their own, and is 160/8 for matching. The pairs sit in
-       weak inversion rather than at 0.15 V of overdrive, which does not fit the headroom (DR9), so
-       they are compressed at 100 mV and any static current imbalance turns into second harmonic. The
-       load mirror takes most of that imbalance away with resistors in its sources. It is now 240/1.5
-       with 13.5 kOhm, and the pairs are 10/1 (L2).
-     - thd bench at every corner (signoff run): 0.23 to 0.33%. cell bench, row dda_linearity
-       (project row, at most 1 mV): 0.05 to 0.20 mV over 200 mV of input. Row thd_mismatch (L2).
-       On earlier circuits ``make thd-mismatch`` gave 0.29% to 0.89% over 30 samples at tt on commit
-       16f2f9f, and 0.37% to 4.41% with 17 samples above 1% on commit ba41b91, before the load and
-       tail changes.
+     - Pairs in isolated p-wells with their bodies tied to their tails. Each tail is cascoded, on tail
+       and cascode lines of the conveyor's own position. The pairs are 14/2, in moderate inversion:
+       wider pairs were quieter but less linear (doc/failures.rst). The load mirror is 240/1 with 6.7
+       kOhm in each source.
+     - thd bench at every corner (margins run): 0.18 to 0.25%. Row dda_linearity: 0.21 to 0.31 mV. Row
+       thd_mismatch: 0.14 to 0.38%. ``make crossings``: dda_linearity 1.09 mV at ss, -20 C, 1.71 V with
+       low R and C, listed in signoff/pending.
    * - DR3
      - With the bank at 0.77 to 1.40 of nominal, the nominal code is 5 to 6 and fixed-code benches read
        16% low at ss_hot. At ss_hot code 0 falls to 0.94 to 0.96 MHz once the followers lag.
      - medium
-     - The thd, noise and filter benches search all 16 codes by AC in the same run and measure at the
-       code nearest 1 MHz. The bank was first built at 0.73 to 1.36 as planned. The followers' lag at
-       ss_hot is more than the 5% set aside for it, so code 0 gave 1.020 MHz there, and the bank was moved to 0.68 to
-       1.33 of the nominal 7.96 pF.
-     - trim bench (signoff run): ss_hot code 0 at 1.053 MHz, ff_cold code 15 at 0.945 MHz, trimmed f0
-       0.975 to 1.003 MHz. noise bench at the searched code.
+     - The thd, noise, filter, blocker, swing and psrr benches search all 16 codes by AC in the same run
+       and measure at the code nearest 1 MHz. The bank sits at about 0.68 to 1.33 of the nominal 7.96
+       pF, and the fixed capacitors were re-centred for each conveyor, last for the redrawn one (48.29
+       and 36.96 um square).
+     - trim bench (margins run): ss_hot code 0 at 1.043 MHz, ff_cold code 15 at 0.937 MHz, trimmed f0
+       0.984 to 0.996 MHz, so the 2% stretch row is met.
    * - DR4
      - With output stages and copies at 20 uA, the four current sources on each Z node and the pairs
        give about 155 uVrms at ss_hot.
      - medium
-     - Output stages and copies at 10 uA, nfet sinks at l = 16 um and an overdrive near 0.5 V. The
-       pairs stay at l = 1 um, since longer gates add capacitance on X and need headroom that ss_cold
-       does not have.
-     - noise bench (signoff run): 113.6 uVrms at tt, 130.4 uVrms at ss_hot. This meets the 150 uVrms
-       limit but misses the 110 uVrms target. The largest contributors are the pfet output and copy
-       devices of both conveyors and the inverting follower's pairs.
+     - Output stages at 10 uA (13 uA in u1). The output stage was turned over for noise: nfet drivers of
+       3/8 under pfet current sources of 10/8, because the kit's pfet makes less than half of its nfet's
+       noise for the same transconductance and a pfet source's gate, on a bias line, can take 0.4 V of
+       overdrive (doc/failures.rst, output stages that set the noise floor). u2's inverting follower
+       runs its tails at 23 uA.
+     - noise bench (margins run): 94.9 uVrms at tt and 109.4 uVrms at ss_hot, against 131.3 uVrms on the
+       first drawn conveyor. Rows noise and noise_target (at most 110 uVrms) met.
    * - DR5
      - A slip that swaps trim1 and trim2 leaves codes 0, 8 and 15 alone, and a best-of-16 trim row
        passes it.
      - medium
      - The trim bench finds its code by the production search: successive approximation from the MSB,
-       then the nearer of the two neighbours. The planted fault tests/faults/bank_bit_order.patch
-       swaps the gates of the bank's MSB and LSB switches.
+       then the nearer of the two neighbours. The planted fault tests/faults/bank_bit_order.patch swaps
+       the gates of the bank's MSB and LSB switches.
      - trim bench at every corner; tests/test_measure.py shows a swapped pair of bits landing the
-       production search on a worse code than the exhaustive one. The fault entry bank_bit_order
-       points at f0_trimmed, the shortest row that catches it (trim bench 13 s at tt against 39 s for
-       the model bench): a trim run on a patched copy landed at 1.091 MHz at ss_cold and 0.938 MHz at
-       ff_cold. Model-work run: faults 2 of 2 caught.
+       production search on a worse code than the exhaustive one. Margins run: faults 2 of 2 caught.
    * - DR6
      - Cascoding only the Z copies makes the X and Z output conductances differ by a factor of ten,
        which adds about 5% a stage at ss_hot and fails dc_gain.
      - medium
      - X-side and Z-side devices are identical and neither side is cascoded. X and Z sit at the same
        voltage at DC, so the conductances cancel in the copy.
-     - ac bench (signoff run): dc_gain -0.098 to -0.108 dB. cell bench: stage gains 0.9955 (xp) and
-       -0.9923 (xn) at tt.
+     - ac bench (margins run): dc_gain -0.15 to -0.21 dB. The planted fault zcopy_width (the zp copy's
+       driver one finger short) is caught by dc_gain.
    * - DR7
      - A pfet pull-down can't turn on at ss_cold, and a series nfet that cuts the reference diode lets
        the bench's current source drive iref far above vdd.
      - low
-     - nfet switches in series with the reference diode and with every mirror branch, placed at the
-       diode sources because a drain-side switch has too little gate drive at ss_cold. A 2 MOhm
-       res_high_po pull-down on each bias line. The bench feeds iref through a pfet mirror from vdd.
-     - filter bench starts with en low at every corner (signoff run): tone gain -0.218 to -0.312 dB.
-       supply bench: 170.6 uA at tt with en high, 0.10 nA with en low.
+     - The reference diode stays on. With en low every nfet line keeps a trickle of about 1/800 of its
+       current through a long copy of the reference, and pfets hold the source lines at vdd, so each
+       follower holds its X at vcm with its driver off. The 2 MOhm pull-downs were removed. The bench
+       feeds iref through a pfet mirror from vdd.
+     - filter bench starts with en low at every corner (margins run): tone gain -0.25 to -0.29 dB.
+       supply bench: 220.4 uA at tt with en high, 0.50 to 0.64 uA from 10 us after en falls. The pin
+       currents while disabled are finding R13.
    * - DR8
      - 2 mV from each input pair and 4 mV from each Z copy give 19.9 mV at three sigma.
      - low
-     - Pfet output and copy devices of 40/2 (80 um2). A first cut with 40/1 devices gave 24.2 mV.
-     - offset bench, 30 fixed-seed samples at tt (signoff run): -12.8 to 15.0 mV at three sigma.
+     - The copies' current devices run at large overdrive (nfet drivers at about 0.45 V, pfet sources at
+       0.4 V), which divides their threshold mismatch into a small current mismatch.
+     - offset bench, 30 fixed-seed samples at tt (margins run): -5.4 to 10.5 mV at three sigma.
    * - DR9
      - At ss_cold vcm is 0.855 V. With one bias line the tails share the sinks' 0.5 V of overdrive and
        cannot saturate near 0.1 to 0.15 V, so their currents differ by about 25% at the signal peak.
      - high
-     - Three lines a conveyor: sinks, low-overdrive tails, and cascode gates. The cell bench prints the
-       tail and cascode headroom, and the linearity row guards the result.
-     - cell bench (signoff run, ss_cold): lower tail device 93 mV and cascode 69 mV at their lowest,
-       follower tail node 124 mV. dda_linearity 0.05 mV and thd 0.26% at ss_cold.
+     - Four lines a conveyor position: pfet sources (bsrc), the xp follower's tail (btailp), the
+       inverting follower's tails (btailn) and their cascodes (bcas). The cell bench prints the tail and
+       cascode headroom, and the linearity row guards the result.
+     - cell bench (margins run, ss_cold): inverting-follower tail 78 mV and cascode 44 mV at their
+       lowest, xp follower tail node 133 mV. dda_linearity 0.25 mV and thd 0.20% at ss_cold.
    * - DR10
      - f0_trimmed, atten_10mhz and model_f0 are held to extracted transistors, but a configuration of
        kind models judges them on the schematic. Wiring of about 0.15 pF a node can pull ss_hot below
        0.96 MHz with no code left.
      - medium
-     - The conveyor is drawn (layout/dxccii.py), and signoff/bluebiquad.toml gives it its layout key,
-       so every bench that takes the dxccii simulates it extracted with capacitance as u1 and as u2 at
-       every corner. The wiring estimates left circuits/dxccii.spice. The extracted Z nodes carry about
-       105 fF more than the schematic, so each fixed capacitor was made 105 fF smaller.
-     - signoff run: f0_trimmed 0.975 to 1.003 MHz, atten_10mhz 39.0 dB worst, ss_hot code 0 at
-       1.053 MHz and ff_cold code 15 at 0.945 MHz. The ac bench at tt with build/gds removed, on the
-       circuits of commit 8f2155d, stopped with "layout of dxccii: there is no file
-       build/gds/dxccii.gds" and left dc_gain unmeasured, which fails the row. model_f0 is held to
-       the extracted conveyor by the model bench (model-work run: +0.17% to +0.55%).
+     - The conveyor is drawn (layout/dxccii.py) and was redrawn for the new output stage, 114.6 by 138.6
+       um. signoff/bluebiquad.toml gives it its layout key, so every bench that takes the dxccii
+       simulates it extracted with capacitance as u1 and as u2 at every corner.
+     - margins run: signoff/dxccii.toml ends in SIGNOFF PASS (DRC, LVS, extraction, loop margins and the
+       layout fault). f0_trimmed 0.984 to 0.996 MHz, atten_10mhz 39.3 dB worst, model_f0 +0.33 to
+       +0.71%.
    * - L1
-     - The old stability bench inferred each loop gain from the closed-loop response. On the xp loops
-       y and the feedback enter opposite sides of the load mirror, so that estimate leaves out the
-       mirror pole. Broken at the sense gate, the xp loops read 10 to 18 degrees less phase margin at
-       ss_cold, and under 10 dB of gain margin.
+     - The old stability bench inferred each loop gain from the closed-loop response. On the xp loops y
+       and the feedback enter opposite sides of the load mirror, so that estimate leaves out the mirror
+       pole.
      - high
-     - Each follower senses X through its own port (xps, xns), joined to X in bluebiquad. The
-       stability bench breaks each of the four loops there by voltage and current injection combined
-       as in Tian's method, with nothing ideal inside the cell, and prints pm_deg and gm_db. A project
-       row holds the gain margin to 10 dB. The first loop-break run read 9.56 dB on the xp loop at
-       ss_cold, and the xp compensation resistor went from 2.1 to 1.4 kOhm.
-     - rows stability and gain_margin, every loop at every corner. signoff run: 63.2 degrees and
-       11.9 dB worst (u1.xp at ss_cold). Schematic run: 66.0 degrees and 10.8 dB (u1.xp at ss_cold).
-       signoff/dxccii.toml runs the same bench on the drawn cell alone, with the same figures.
-       tests/test_loop.py checks the loop-gain arithmetic against loops of known margin, a wrong
-       current sign, swapped runs and single injection.
+     - Each follower senses X through its own port (xps, xns), joined to X in bluebiquad. The stability
+       bench breaks each of the four loops there by voltage and current injection combined as in Tian's
+       method, with nothing ideal inside the cell, and prints pm_deg and gm_db.
+     - rows stability, gain_margin, stability_target (at least 65 degrees) and gain_margin_target (at
+       least 12 dB), every loop at every corner. Margins run: 68.7 degrees and 14.2 dB worst (u2.xn at
+       ss_cold). tests/test_loop.py checks the loop-gain arithmetic.
    * - L2
      - Over 30 fixed-seed samples at each corner, 8 of 120 were above 1% THD, the worst 1.31% at
-       ss_cold. At ss_cold the inverting follower stayed within 1% of its slope only from about -90 to
-       +73 mV.
+       ss_cold.
      - high
-     - DDA pairs of 10/1 in place of 20/1, nearer moderate inversion with a wider linear range. Load
-       mirror of 240/1.5 with 13.5 kOhm in each source, in place of 60/1.5 with 10 kOhm. The inverting
-       follower's compensation is 1.0 pF with 6.5 kOhm. The attempts on the way are in
-       doc/failures.rst.
-     - row thd_mismatch, 30 samples at every corner. signoff run: 0.22% to 0.64%, the worst at ss_cold
-       (sample 11). Schematic run: 0.19% to 0.48%. The stretch row thd_0p3 is met on the schematic
-       (0.28% worst) and missed extracted at ff_cold (0.33%).
+     - Degenerated load mirror and moderate-inversion pairs, now 240/1 with 6.7 kOhm and 14/2. The
+       attempts on the way are in doc/failures.rst.
+     - row thd_mismatch, 30 samples at every corner. Margins run: 0.14% to 0.38%.
    * - L3
      - The kit's spread of the RC product over the four corners is about 1.77 to 1. With one shared
        4-bit linear code spanning it, the half step at code 0 is at least 2.5% of f0, above the 2% of
        bank_step.
      - medium
-     - Not met. The model runs the production search over every resistor scaled from where code 15
-       lands on 1 MHz to where code 0 does, and prints half_step_pct, the largest trimmed error on the
-       way. Three attempts within the bank, each a model bench at the four corners on a copy of the
-       tree that became 7e5f5dc with only the change named, are in the table below. None meets 2%,
-       and the second gives up the bank's reach, so the bank stays as built. The row stays in
-       signoff/pending with its figure.
-     - row bank_step, model bench. Model-work run: 2.86% tt, 3.04% ss_cold, 2.92% ss_hot, 2.81%
-       ff_cold, each near code 0.
+     - Not met. The model prints half_step_pct over the whole spread. Three attempts within the bank are
+       in the table below. signoff reads each out_of_reach entry of the locked row as a file of records
+       and refuses the lock's written ones, so the row stays in signoff/pending with a reason that
+       starts with 'tool:'.
+     - row bank_step, model bench. Margins run: 2.92% tt, 3.15% ss_cold, 2.94% ss_hot, 2.86% ff_cold,
+       each near code 0.
    * - L4
      - After the first rise of en the output swings by some hundreds of mV for about 2 us before it
        settles, and no figure recorded it.
      - low
-     - The enable bench prints the excursion above and below the settled output and the time until
-       it stays within 1 mV (1% of the 100 mV peak input). A project row holds that time to 5 us.
-     - row enable_time at every corner. signoff run: 2.66 us (ff_cold) to 3.33 us (ss_cold), with
-       excursions of +713 to +814 mV and -157 to -213 mV. The datasheet is to give the enable time.
+     - The enable bench prints the excursion above and below the settled output and the time until it
+       stays within 1 mV. Rows enable_time, enable_high and enable_low (within +-150 mV).
+     - margins run: +3.9 to +8.7 mV and -8.2 to -13.0 mV, settled in 2.4 to 2.9 us.
    * - L5
-     - The followers' phase lag at 1 MHz puts the -90 degree point near 9% below G/C. A model with
-       ideal followers would miss the transistors by more than its 3%.
+     - The followers' phase lag at 1 MHz puts the -90 degree point near 9% below G/C. A model with ideal
+       followers would miss the transistors by more than its 3%.
      - medium
-     - model/bluebiquad.sv carries each follower's DC gain, pole and X resistance, the X-node
-       capacitance, the Z copy's gain, conductance and capacitance, and the Y capacitance, all from
-       benches/conveyor.sp in each position's loads at the corner of the run, with R and the node
-       capacitors from benches/passives.sp. The bench prints the model's f0 at code 8 with ideal
-       followers as a project figure.
-     - row model_f0, model bench. Model-work run: +0.17% to +0.55% over codes 0, 8 and 15 at the four
-       corners. With ideal followers the model reads 1.0298 MHz at tt code 8 against 0.9142 MHz in
-       transistors (+12.6%), and 0.7978 against 0.7143 MHz at ss_hot (+11.7%).
+     - model/bluebiquad.sv carries each follower's gain, pole and X resistance, the X-node capacitance,
+       the Z copy's gain, conductance and capacitance, and the Y capacitance, from benches/conveyor.sp
+       in each position's loads, with the route estimates, at the corner of the run.
+     - row model_f0. Margins run: +0.33% to +0.71% over codes 0, 8 and 15 at the four corners. With
+       ideal followers the model reads 1.064 MHz at tt code 8 against 0.907 MHz in transistors.
    * - L6
-     - A code change soon after power-up kicks the filter node by about 40 mV, because an off bank
-       capacitor's bottom plate floats up with its top plate while the supply ramps.
+     - A code change soon after power-up kicks the filter node, because an off bank capacitor's bottom
+       plate floats up with its top plate while the supply ramps.
      - low
-     - The kick is larger than expected: about -0.3 V, of which the 40 mV is the rebound. A bleed
-       resistor on each plate was simulated and rejected (doc/failures.rst, "Kick of the first code
-       change after power-up"). The datasheet asks for every bit to be switched on once after
-       power-up (code 15 for at least 2 us) before the working code is applied, and a project row,
-       code_change_settled, holds a later change to 1 mV.
-     - code_change bench. Model-work run: first change -302 to -308 mV, within 1 mV after 0.92 to
-       1.56 us; a later change 0.27 to 0.31 mV (row code_change_settled, met).
+     - A plate restore (circuits/plate_restore.spice) watches a replica of an open plate on vcm and,
+       while it sits more than 33 to 45 mV above vss, turns on a leak nfet on every open plate. No
+       power-up sequence is asked of the user. A fixed leak was shown to cost the main row
+       (doc/failures.rst). The restore's limits are findings R11, R12 and R14.
+     - rows code_kick (within +-5 mV) and code_change_settled. Margins run: first change 0.24 to 0.26
+       mV, a later one 0.29 to 0.32 mV.
+   * - R1
+     - A code found at 27 C moves f0 by about 5.6% over -20 to 85 C at tt.
+     - high
+     - The datasheet states that the search must run at the operating temperature. The drift bench
+       prints f0 at the 27 C code over temperature and supply at each process. The new conveyor lags
+       more at 1 MHz than the first, so the drift grew.
+     - stretch row drift_window (4%): margins run 6.4% to 7.7%, printed and not met.
+   * - R2
+     - A 10 mV tone beside a 90 mV 10 MHz blocker read -0.602 dB at ss_cold.
+     - high
+     - The first follower's output stage is now an nfet driver that can sink whatever the blocker needs,
+       with its pfet source at 13 uA in u1, and the xp pair runs at twice its former current.
+     - row blocker_small (within +-0.5 dB): margins run -0.25 to -0.32 dB.
+   * - R3
+     - The output jumped about 0.8 V at every enable, and iref rose to vdd while disabled.
+     - medium
+     - The bias network keeps a trickle on every line while en is low and the reference diode stays on
+       (DR7).
+     - rows enable_high and enable_low (L4).
+   * - R4
+     - The top level carried no wire load on its X nets and the n1 route.
+     - medium
+     - An estimated route load on every net between blocks (x_route, 15 fF on each X net, 25 fF on n1,
+       15 fF on inp), used by the filter and by the block benches alike, until the channel is drawn.
+     - cell, stability, trim and model benches (margins run).
+   * - R5
+     - The disabled supply current was read from an operating point.
+     - low
+     - The supply bench reads the largest of eleven 1 us averages from 10 to 21 us after en falls.
+     - row supply_off (at most 1 uA): margins run 0.50 to 0.64 uA. The iref and vcm pins are finding
+       R13.
+   * - R6
+     - The inverting follower's two pairs were not one common-centroid group.
+     - low
+     - The redrawn conveyor places the two pairs in four isolated p-wells ordered A B B A, each tied to
+       its own tail, with their tails and cascodes in the rows above and below, every device of the
+       group about one centroid.
+     - LVS in the margins run; row thd_mismatch extracted (L2).
+   * - R7
+     - vcm's source impedance and iref's accuracy move f0 by several percent, and the datasheet bounded
+       neither.
+     - medium
+     - The sources bench prints the f0 shift with vcm through 100 Ohm and 1 kOhm and with iref at 8 and
+       12 uA, and the datasheet states them and asks for the trim to be found with the sources as used.
+     - stretch rows sources_vcm_100, sources_vcm_1k, sources_iref_8 and sources_iref_12 (margins run):
+       at most +0.19%, +2.1%, -5.5% and +3.9%.
+   * - R8
+     - The output is high impedance, and a sampling ADC's charge was never simulated.
+     - low
+     - The sampling bench puts a 2 pF capacitor reset to vcm at 16 MS/s on out, with kit transmission
+       gates and real clock edges. The datasheet asks for a load that keeps its charge (M3).
+     - stretch rows sampled_dc_gain and sampled_f0 at tt (margins run): -4.7 dB and +28.9%.
+   * - M1
+     - The band-pass variant's xn follower cannot drive C5 behind 500 Ohm.
+     - high
+     - Not built yet: the band-pass variant is listed in signoff/pending.
+     - none yet
+   * - M2
+     - The band-pass variant's noise misses 150 uVrms at ss_hot as first planned.
+     - medium
+     - Not built yet (signoff/pending).
+     - none yet
+   * - M3
+     - No sampling rate lets a resetting ADC sample out directly.
+     - medium
+     - As R8: the datasheet states that out must drive a load that keeps its charge, or a buffer.
+     - sampling bench (R8).
+   * - M4
+     - A 150 mV blocker beside a 50 mV tone needs y at vcm - 0.2 V at ss_cold.
+     - medium
+     - The xp pair at twice its current, the nfet driver that sinks without limit, and 13 uA sources in
+       u1 for the positive peak.
+     - rows blocker_150 (at most 0.5 dB) and swing_150 (at most 1%), margins run: 0.25 dB and 0.74%
+       worst. Stretch row swing_200: 1.4 to 4.3%, printed.
+   * - M5
+     - The band-pass variant's X has no DC path, so C5's charge lands on out at enable and code changes.
+     - low
+     - Not built yet (signoff/pending).
+     - none yet
+   * - R9
+     - With the trickle bias the enable excursion at ff_cold is 3.9 mV, under 1/30 of its 150 mV limit,
+       and signoff takes it for a figure printed without its prefix, so the row reads not measured and
+       the run fails.
+     - high
+     - The enable bench lists enable_high_mv in as_printed.
+     - row enable_high at ff_cold, margins run: 3.89 mV, met.
+   * - R10
+     - Three pending rows (blocker_small, blocker_150, swing_150) were met at every corner, and signoff
+       fails a pending row with nothing failing under it.
+     - high
+     - The rows were removed from signoff/pending and the psrr row restated with its present figures.
+     - margins run: SIGNOFF OPEN with only bank_step and psrr open.
+   * - R11
+     - A supply step down from 1.89 to 1.71 V leaves every open plate about 87 mV below vss. The
+       restore's comparator only sees a replica above vss, and the next code change kicks the output by
+       +31 mV at tt and ss_hot (review run).
+     - medium
+     - None yet. A second comparator with its inputs swapped, joined onto restore, would catch plates
+       below vss; the leak devices conduct both ways.
+     - signoff/pending (restore_supply_step); no bench yet.
+   * - R12
+     - 10 ms of a 100 mV peak 100 kHz input rectifies through the open switches and lifts the open
+       plates to about +31 mV at ss_hot; the replica on vcm never sees it, and a code change then kicks
+       the output by -11.5 mV (review run).
+     - medium
+     - None yet. A bench of that length belongs outside CI.
+     - signoff/pending (restore_signal_pumping).
+   * - R13
+     - With en low the filter draws 0.41 uA from vdd, but about 10 uA through iref and 4.4 uA from vcm
+       at ff_cold (review run).
+     - medium
+     - The datasheet states the pin currents while disabled. Cutting iref alone leaves the vcm current,
+       because the trickle keeps the drivers sinking.
+     - signoff/pending (disabled_pin_current).
+   * - R14
+     - After a 5 ms supply dip at ss_hot the replica recovers more slowly than the plates, and the
+       restore lets go at its trip point, leaving the plates at +16 to +20 mV and a -6.2 mV kick (review
+       run).
+     - low
+     - None yet. A scaled copy of an open switch on the replica and hysteresis would follow the plates
+       and release near vss.
+     - signoff/pending (restore_after_dip).
+   * - R15
+     - With en high and iref arriving 40 us after the supply, the output swings to -248 mV at ss_cold
+       (review run).
+     - low
+     - The datasheet asks for iref to be settled before en rises.
+     - signoff/pending (iref_late_start); no bench yet.
+   * - R16
+     - The README, datasheet and failure notes still described the old conveyor and bias.
+     - low
+     - Updated.
+     - reading of the files.
 
 Trim step attempts
 ------------------
@@ -275,11 +388,13 @@ doc/failures.rst, "f0 read from the phase at 10 kHz".
 Crossings
 ---------
 
-``make crossings`` on commit 8f2155d ran the cell, supply, stability, enable, trim and filter benches
-with the extracted conveyor at five corners beyond the four signed off. ss_cold_lowrc is ss, -20 C and
-1.71 V with low R and C. ff_hot_lowvdd_highrc is ff, 85 C and 1.71 V with high R and C. ff_hot_lowrc is
-ff, 85 C and 1.89 V with low R and C. sf and fs are at 27 C and 1.8 V. Every row that these benches
-print was met at every one of them.
+``make crossings`` on commit 1b29e40 ran the cell, supply, stability, enable, trim, filter and
+code_change benches, the shortest bench of each block, with the redrawn conveyor extracted at five
+corners beyond the four signed off. ss_cold_lowrc is ss, -20 C and 1.71 V with low R and C.
+ff_hot_lowvdd_highrc is ff, 85 C and 1.71 V with high R and C. ff_hot_lowrc is ff, 85 C and 1.89 V with
+low R and C. sf and fs are at 27 C and 1.8 V. Every row that these benches print was met at every one
+of them except dda_linearity at ss_cold_lowrc (1.09 mV against 1 mV), which signoff/pending lists:
+there a 100 mV low y leaves u2's inverting-follower tail and cascode 0.122 V together.
 
 .. list-table::
    :header-rows: 1
@@ -291,68 +406,80 @@ print was met at every one of them.
      - sf
      - fs
    * - f0 at code 0 / code 15 (MHz)
-     - 1.667 / 0.947
-     - 1.050 / 0.563
-     - 1.509 / 0.868
-     - 1.324 / 0.726
-     - 1.324 / 0.726
+     - 1.692 / 0.940
+     - 1.042 / 0.546
+     - 1.473 / 0.841
+     - 1.330 / 0.713
+     - 1.321 / 0.710
    * - code found, trimmed f0 (MHz)
-     - 13, 1.004
-     - 1, 0.992
-     - 10, 1.010
-     - 6, 0.994
-     - 6, 0.994
+     - 13, 0.999
+     - 1, 0.983
+     - 9, 1.014
+     - 6, 0.988
+     - 6, 0.983
    * - attenuation at 10 MHz (dB)
      - 39.2
-     - 40.7
-     - 40.5
-     - 40.0
-     - 39.9
+     - 41.2
+     - 40.8
+     - 40.2
+     - 40.3
    * - tone gain with blocker (dB)
-     - -0.359
-     - -0.233
-     - -0.216
-     - -0.240
-     - -0.239
+     - -0.302
+     - -0.282
+     - -0.348
+     - -0.270
+     - -0.286
    * - phase margin, worst loop (deg)
-     - 65.1
-     - 69.5
-     - 67.6
      - 67.8
-     - 67.4
+     - 75.2
+     - 74.2
+     - 73.5
+     - 72.2
    * - gain margin, worst loop (dB)
-     - 13.7
-     - 14.6
+     - 17.3
+     - 16.1
+     - 19.1
      - 16.7
-     - 14.7
-     - 14.0
+     - 16.5
    * - X-node capacitance, largest (fF)
-     - 93.3
-     - 93.4
-     - 90.4
-     - 93.2
-     - 92.2
+     - 131.4
+     - 131.4
+     - 126.7
+     - 132.2
+     - 129.0
    * - dda_linearity (mV)
-     - 0.18
-     - 0.20
-     - 0.21
-     - 0.34
-     - 0.07
-   * - cascode / tail headroom, lowest (mV)
-     - 70 / 92
-     - 135 / 121
-     - 225 / 122
-     - 175 / 108
-     - 116 / 107
+     - 1.09
+     - 0.30
+     - 0.25
+     - 0.71
+     - 0.19
    * - supply current (uA)
-     - 162.9
-     - 172.6
-     - 172.2
-     - 170.3
-     - 170.6
+     - 218.1
+     - 220.1
+     - 222.3
+     - 221.9
+     - 218.8
+   * - supply current from 10 us after en falls (uA)
+     - 0.50
+     - 0.68
+     - 0.69
+     - 0.61
+     - 0.55
+   * - enable excursion above / below (mV)
+     - 8.1 / -7.0
+     - 4.8 / -18.1
+     - 2.4 / -25.9
+     - 3.9 / -11.5
+     - 6.2 / -9.5
    * - enable time (us)
-     - 2.77
-     - 3.23
+     - 2.45
+     - 2.65
+     - 2.49
+     - 2.59
      - 2.63
-     - 2.86
-     - 3.04
+   * - kick of the first code change (mV)
+     - 0.24
+     - 0.27
+     - 0.28
+     - 0.24
+     - 0.26
