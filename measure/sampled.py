@@ -2,14 +2,12 @@ import math
 
 import numpy as np
 
-from .samples import paired
+from .samples import paired, record
 
 
 def held(time, value, first, period, stop):
     """Return (instants, values) of `value` at first + k period up to `stop`, the instants that an ADC holds."""
-    time, value = paired(time, value, "time", "value", 2)
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
+    time, value = record(time, value)
     if not (math.isfinite(period) and period > 0):
         raise ValueError(f"sampling period {period} is not positive")
     if not (math.isfinite(first) and math.isfinite(stop) and time[0] <= first <= stop <= time[-1]):

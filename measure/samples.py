@@ -12,3 +12,11 @@ def paired(scale, value, scale_name, value_name, points, value_type=float):
     if not (np.all(np.isfinite(scale)) and np.all(np.isfinite(value))):
         raise ValueError(f"{scale_name} or {value_name} holds NaN or inf")
     return scale, value
+
+
+def record(time, value):
+    """A transient record as two 1-d arrays with time strictly increasing, or raise ValueError."""
+    time, value = paired(time, value, "time", "value", 2)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    return time, value

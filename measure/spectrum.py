@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from .samples import paired
+from .samples import record
 
 POINTS_PER_PERIOD = 200
 
@@ -37,9 +37,7 @@ def gain_db(time, vin, vout, frequency, start):
 
 def _fourier(time, value, frequency, start, count):
     # checks
-    time, value = paired(time, value, "time", "value", 2)
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not increase")
+    time, value = record(time, value)
     if not (math.isfinite(frequency) and frequency > 0):
         raise ValueError(f"frequency {frequency} is not positive")
     if not (math.isfinite(start) and time[0] <= start < time[-1]):
