@@ -158,7 +158,7 @@ resistors: the kick fell only to -0.12 V, because the plates keep about 41% of t
 100 kHz. In res_high_po the 100 MOhm bleeds would take about twice the conveyor's area, and with the
 kit's resistor model the open bank read 1279 fF at 1 MHz at tt in place of 103 fF. The bleed was set
 aside, and the datasheet asked for every bit to be switched on once after power-up. The entries
-below lead to the fix: leak transistors on the plates, switched on by a replica loop
+below end in the fix: leak transistors on the plates, switched on by a replica loop
 (circuits/plate_restore.spice) only while vcm moves.
 
 Static plate leaks load the nodes in band
