@@ -51,11 +51,12 @@ cw x vss 15f
 xr a b vss sky130_fd_pr__res_high_po w=1.41 l=85.64
 .ends resistor_20k
 
-* fixed part of each node: with the bank, the wiring and the conveyors' z and y ports, each node
-* holds about 0.65 of the nominal 7.96 pF at code 0 and 1.30 at code 15 at tt (model bench).
-* The bank sits below 0.73 to 1.36 because the followers' lag at ss_hot is more than 5% of f0.
-* Sized with the extracted conveyor, so that code 0 at ss_hot and code 15 at ff_cold clear 1.04 and
-* 0.96 MHz by about the same margin
+* fixed part of each node: with the bank and the wiring, each node holds about 0.61 of the nominal
+* 7.96 pF at code 0 and 1.26 at code 15 at tt (model bench), the conveyors' z and y ports adding about
+* 0.1 pF. The bank sits below 0.73 to 1.36 because the followers' lag at ss_hot is more than 5% of f0.
+* Sized with the extracted conveyor, so that code 0 at ss_hot clears 1.04 MHz (1.043) and code 15 at
+* ff_cold stays under 0.96 MHz (0.937). The ss_hot margin is the thinner, since the inverting
+* follower's tails went back from 27 to 23 uA after the sizing
 .subckt capacitor_n1 top trim3 trim2 trim1 trim0 restore vss
 xc top vss sky130_fd_pr__cap_mim_m3_1 w=48.29 l=48.29
 xb top trim3 trim2 trim1 trim0 restore vss trim_bank
