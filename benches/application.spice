@@ -1,6 +1,6 @@
 * the filter's surroundings: mixer model behind 1 kohm, adc load, digital pins through 1 kohm
 
-.param code=6
+.param code=6 fine=0
 
 .include supplies.spice
 
@@ -13,6 +13,10 @@ rt3 t3d trim3 1k
 rt2 t2d trim2 1k
 rt1 t1d trim1 1k
 rt0 t0d trim0 1k
+
+* fine bit, low for the 4-bit code
+vtf tfd 0 {vdd*fine}
+rtf tfd trimf 1k
 
 rin src inp 1k
 cadc out 0 2p

@@ -2,4 +2,4 @@
 
 .include application.spice
 
-xdut inp out vcm iref en trim3 trim2 trim1 trim0 vdd 0 bluebiquad
+xdut inp out vcm iref en trim3 trim2 trim1 trim0 trimf vdd 0 bluebiquad

@@ -13,8 +13,8 @@ xr end vcm 0 resistor_20k
 
 * node capacitors with their banks and plate leaks off, out with the adc load; 1 gohm sets the
 * operating point
-xk2 n1 trim3 trim2 trim1 trim0 0 0 capacitor_n1
-xk3 out trim3 trim2 trim1 trim0 0 0 capacitor_out
+xk2 n1 trim3 trim2 trim1 trim0 trimf 0 0 capacitor_n1
+xk3 out trim3 trim2 trim1 trim0 trimf 0 0 capacitor_out
 rn1 n1 vcm 1g
 rout out vcm 1g
 in1 0 n1 dc 0 ac 1

@@ -11,7 +11,7 @@ vin src vcm dc 0
 ven en0 0 {vdd}
 
 * loops 1 to 4 are u1.xp, u1.xn, u2.xp and u2.xn, each X joined to its sense port through its injection
-xdut inp out vcm iref en trim3 trim2 trim1 trim0 x1 s1 x2 s2 x3 s3 x4 s4 vdd 0 bluebiquad_core
+xdut inp out vcm iref en trim3 trim2 trim1 trim0 trimf x1 s1 x2 s2 x3 s3 x4 s4 vdd 0 bluebiquad_core
 
 * injection at each break, live only on the loop under test
 .param loop=1 current=0

@@ -1,11 +1,11 @@
 * bluebiquad, one channel of the dxccii low-pass biquad
 
-.subckt bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 vdd vss
-xcore inp out vcm iref en trim3 trim2 trim1 trim0 xp1 xp1 xn1 xn1 xp2 xp2 xn2 xn2 vdd vss bluebiquad_core
+.subckt bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 trimf vdd vss
+xcore inp out vcm iref en trim3 trim2 trim1 trim0 trimf xp1 xp1 xn1 xn1 xp2 xp2 xn2 xn2 vdd vss bluebiquad_core
 .ends bluebiquad
 
 * the filter with each follower's x and sense gate as separate ports, for the loop-break bench
-.subckt bluebiquad_core inp out vcm iref en trim3 trim2 trim1 trim0 xp1 xps1 xn1 xns1 xp2 xps2 xn2 xns2
+.subckt bluebiquad_core inp out vcm iref en trim3 trim2 trim1 trim0 trimf xp1 xps1 xn1 xns1 xp2 xps2 xn2 xns2
 + vdd vss
 
 xbias iref en bsrc1 btailp1 btailn1 bcas1 bsrc2 btailp2 btailn2 bcas2 vdd vss bias
@@ -23,8 +23,8 @@ xr3 out vcm vss resistor_20k
 * dummy loads keep the unused followers closed
 xrd1 xn1 vcm vss resistor_20k
 xrd2 xp2 vcm vss resistor_20k
-xk2 n1 trim3 trim2 trim1 trim0 restore vss capacitor_n1
-xk3 out trim3 trim2 trim1 trim0 restore vss capacitor_out
+xk2 n1 trim3 trim2 trim1 trim0 trimf restore vss capacitor_n1
+xk3 out trim3 trim2 trim1 trim0 trimf restore vss capacitor_out
 
 * holds the banks' open bottom plates at vss whenever vcm moves them
 xrestore restore vcm btailp1 vdd vss plate_restore
@@ -57,16 +57,16 @@ xr a b vss sky130_fd_pr__res_high_po w=1.41 l=85.64
 * Sized with the extracted conveyor, so that code 0 at ss_hot clears 1.04 MHz (1.043) and code 15 at
 * ff_cold stays under 0.96 MHz (0.937). The ss_hot margin is the thinner, since the inverting
 * follower's tails went back from 27 to 23 uA after the sizing
-.subckt capacitor_n1 top trim3 trim2 trim1 trim0 restore vss
+.subckt capacitor_n1 top trim3 trim2 trim1 trim0 trimf restore vss
 xc top vss sky130_fd_pr__cap_mim_m3_1 w=48.29 l=48.29
-xb top trim3 trim2 trim1 trim0 restore vss trim_bank
+xb top trim3 trim2 trim1 trim0 trimf restore vss trim_bank
 * estimated wiring of the bank top plates
 cw top vss 30f
 .ends capacitor_n1
 
 * out carries 2 pF less because the adc load makes it up
-.subckt capacitor_out top trim3 trim2 trim1 trim0 restore vss
+.subckt capacitor_out top trim3 trim2 trim1 trim0 trimf restore vss
 xc top vss sky130_fd_pr__cap_mim_m3_1 w=36.96 l=36.96
-xb top trim3 trim2 trim1 trim0 restore vss trim_bank
+xb top trim3 trim2 trim1 trim0 trimf restore vss trim_bank
 cw top vss 30f
 .ends capacitor_out
