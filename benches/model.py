@@ -17,7 +17,7 @@ from measure import blocks, response  # noqa: E402
 COMPARED_CODES = (0, 8, 15)
 MODEL_SOURCES = [ROOT / "model" / "bluebiquad.sv", ROOT / "model" / "bluebiquad_tb.sv"]
 CONVEYOR_KEYS = ("alpha0", "pole_hz", "rx", "beta", "cx", "gz", "cz", "cy")
-PASSIVE_KEYS = ("r_ohm", "c0_n1", "c15_n1", "c0_out", "c15_out")
+PASSIVE_KEYS = ("r_ohm", "c0_n1", "c15_n1", "c0_out", "c15_out", "cf_n1", "cf_out")
 
 
 class BenchFailed(Exception):
@@ -98,6 +98,8 @@ def main():
     print(f"ideal_followers_f0_mhz = {float(ideal.group(1)):.6g}")
     half_step = printed(log, r"^half_step_pct = (\S+)", "half step")
     print(f"half_step_pct = {float(half_step.group(1)):.6g}")
+    fine_half_step = printed(log, r"^half_step_fine_pct = (\S+)", "half step with the fine bit")
+    print(f"half_step_fine_pct = {float(fine_half_step.group(1)):.6g}")
 
 
 if __name__ == "__main__":

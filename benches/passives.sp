@@ -35,4 +35,10 @@ alterparam code=15
 reset
 ac dec 20 10k 10meg
 wrdata code15.txt v(end,vcm) i(vr) v(n1) v(out)
+
+alterparam code=0
+alterparam fine=1
+reset
+ac dec 20 10k 10meg
+wrdata fine0.txt v(end,vcm) i(vr) v(n1) v(out)
 .endc

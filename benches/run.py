@@ -47,6 +47,16 @@ def best_code():
     return code
 
 
+def fine_table():
+    """f0 of every code with the fine bit set, from one ngspice run of trim_fine.sp."""
+    run("trim_fine.sp")
+    table = {}
+    for code in CODES:
+        table[code] = response.pole_frequency(*ac_response(f"fine{code:02d}.txt"))
+        print(f"code {code:2d} with trimf: f0 {table[code] / 1e6:.4f} MHz")
+    return table
+
+
 def bench_trim():
     table = code_table()
     code, f0, _ = trim.production_search(lambda code: response.pole_frequency(*table[code]), TARGET_HZ)
@@ -54,6 +64,16 @@ def bench_trim():
     print(f"production search chose code {code}")
     print(f"f0_mhz = {f0 / 1e6:.6g}")
     print(f"atten_10m_db = {response.attenuation_db(frequency, h, 10e6):.6g}")
+
+    # 5-bit search: the coarse code times two, plus trimf
+    fine = fine_table()
+    merged = {}
+    for coarse in CODES:
+        merged[2 * coarse] = response.pole_frequency(*table[coarse])
+        merged[2 * coarse + 1] = fine[coarse]
+    code, f0, _ = trim.production_search(merged.__getitem__, TARGET_HZ, bits=trim.FINE_BITS)
+    print(f"5-bit production search chose code {code} (trim {code >> 1}, trimf {code & 1})")
+    print(f"f0_fine_mhz = {f0 / 1e6:.6g}")
 
 
 def distortion(code, amplitude=None, label=None):

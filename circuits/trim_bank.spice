@@ -32,8 +32,8 @@ xs1 p1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xc0_0 top p0 sky130_fd_pr__cap_mim_m3_1 w=13.12 l=13.12
 xs0 p0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* fine bit: half the unit's area, so its fringe makes it a little more than half; the model
-* measures its own weight. The switch is the narrowest device
+* fine bit: half the unit's area, with the model taking its own measured weight. The switch is
+* the narrowest device
 xcf top pf sky130_fd_pr__cap_mim_m3_1 w=9.28 l=9.28
 xsf pf bf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -172,20 +172,30 @@ def trim_table(run):
         ideal = float(found(model, r"^ideal_followers_f0_mhz = (\S+)", f"model {corner}")[-1])
         model_code = found(model, r"^model search chose code (\d+)", f"model {corner}")[-1]
         half = float(found(model, r"^half_step_pct = (\S+)", f"model {corner}")[-1])
+        fine_code = int(found(text, r"^5-bit production search chose code (\d+)", f"trim {corner}")[-1])
+        fine_f0 = float(found(text, r"^f0_fine_mhz = (\S+)", f"trim {corner}")[-1])
+        fine_half = float(found(model, r"^half_step_fine_pct = (\S+)", f"model {corner}")[-1])
         body.append([corner, f"{codes[0]:.4f}", f"{codes[8]:.4f}", f"{codes[15]:.4f}", f"{chosen} ({model_code})",
-                     f"{f0:.4f}", " / ".join(f"{float(e):+.2f}" for e in errors), f"{ideal:.4f}", f"{half:.2f}"])
+                     f"{f0:.4f}", f"{fine_code}", f"{fine_f0:.4f}", " / ".join(f"{float(e):+.2f}" for e in errors),
+                     f"{ideal:.4f}", f"{half:.2f} / {fine_half:.2f}"])
     header = ["corner", "f0 code 0 (MHz)", "f0 code 8 (MHz)", "f0 code 15 (MHz)", "code chosen (model's)",
-              "trimmed f0 (MHz)", "model error at 0 / 8 / 15 (%)", "model f0 code 8, ideal followers (MHz)",
-              "half step (%)"]
+              "trimmed f0 (MHz)", "5-bit code", "5-bit trimmed f0 (MHz)", "model error at 0 / 8 / 15 (%)",
+              "model f0 code 8, ideal followers (MHz)", "half step, 4-bit / 5-bit (%)"]
     return markdown(header, body)
 
 
-def coverage_table(run):
+def coverage_table(run, fine=False):
+    """Resistor span of each code in the model's spread, 4-bit or 5-bit (trim code times two plus trimf)."""
     spans = {}
+    label = "spread fine code" if fine else "spread code"
     for corner in CORNERS:
         text = log_text(run, "model", corner, "command.log")
-        for code, low, high in found(text, r"^spread code +(\d+): resistors x(\S+) to x(\S+),", f"model {corner}"):
+        for code, low, high in found(text, rf"^{label} +(\d+): resistors x(\S+) to x(\S+),", f"model {corner}"):
             spans[int(code), corner] = f"{float(low):.3f} to {float(high):.3f}"
+    if fine:
+        body = [[f"{code} ({code >> 1}, {code & 1})"] + [spans.get((code, corner), "never") for corner in CORNERS]
+                for code in range(32)]
+        return markdown(["5-bit code (trim, trimf)", *CORNERS], body)
     body = [[str(code)] + [spans.get((code, corner), "never") for corner in CORNERS] for code in range(16)]
     return markdown(["code", *CORNERS], body)
 
@@ -310,17 +320,20 @@ def main():
 
     trim = trim_table(arguments.run)
     coverage = coverage_table(arguments.run)
+    fine_coverage = coverage_table(arguments.run, fine=True)
     start_up = start_up_table(arguments.run)
     margins = margins_table(table)
     readme = row_tables(table, schematic, run_name, schematic_name) + titled([
         ("Trim at each corner, from the trim and model benches of the extracted run:", trim),
         ("Resistor scale, against the corner's own, that each code covers in the model's production search:",
          coverage),
+        ("The same with the fine bit, in the model's 5-bit search:", fine_coverage),
         ("Enable and code changes, from the enable and code_change benches of the extracted run:", start_up),
         ("Receiver margins, from the extracted run:", margins)])
     sheet = [f"Over the corners tt, ss_cold, ss_hot and ff_cold, from {run_name}, with the conveyor extracted:", ""]
     sheet += electrical_table(arguments.run, table) + titled([
         ("Resistor scale that each code covers in the model's production search, at each corner:", coverage),
+        ("Resistor scale that each 5-bit code covers with the fine bit, at each corner:", fine_coverage),
         ("Trim at each corner:", trim),
         ("Enable and code changes:", start_up),
         ("Receiver margins at each corner:", margins)])

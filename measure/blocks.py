@@ -136,9 +136,10 @@ def conveyor(folder):
 
 
 def passives(folder):
-    """The 20 kohm resistor and both node capacitances at codes 0 and 15 from benches/passives.sp."""
+    """The 20 kohm resistor, both node capacitances at codes 0 and 15 and the fine bit's weight, from benches/passives.sp."""
     folder = Path(folder)
     sweeps = {code: Sweep(folder / f"code{code}.txt") for code in (0, TOP_CODE)}
+    fine = Sweep(folder / "fine0.txt")
 
     # the source's branch current flows out of the resistor
     low = sweeps[0]
@@ -152,4 +153,13 @@ def passives(folder):
             values[f"c{code}_{node}"] = _checked(f"c{code}_{node}", capacitance, NODE_FARAD, " F")
         if values[f"c{TOP_CODE}_{node}"] <= values[f"c0_{node}"]:
             raise BlockError(f"node {node} has no more capacitance at code {TOP_CODE} than at code 0")
+
+        # the fine bit's own weight, set at code 0; it must lie between a quarter and one unit
+        with_fine = (1 / fine.at(f"v({node})", FIT_HZ)).imag / _omega(FIT_HZ)
+        unit = (values[f"c{TOP_CODE}_{node}"] - values[f"c0_{node}"]) / TOP_CODE
+        weight = with_fine - values[f"c0_{node}"]
+        if not 0.25 * unit < weight < unit:
+            raise BlockError(f"node {node}: the fine bit adds {weight * 1e15:.4g} fF against a unit of "
+                             f"{unit * 1e15:.4g} fF")
+        values[f"cf_{node}"] = weight
     return values

@@ -2,8 +2,8 @@ import math
 from collections.abc import Mapping
 from typing import NamedTuple
 
-BITS = (8, 4, 2, 1)
-TOP_CODE = 15
+BITS = 4
+FINE_BITS = 5
 
 
 class Trim(NamedTuple):
@@ -12,8 +12,14 @@ class Trim(NamedTuple):
     visited: dict
 
 
-def production_search(f0_of, target=1.0e6):
-    """Return Trim(code, f0 in Hz, visited {code: f0}) from the tester's MSB-first search."""
+def production_search(f0_of, target=1.0e6, bits=BITS):
+    """Return Trim(code, f0 in Hz, visited {code: f0}) from the tester's MSB-first search over `bits` bits.
+
+    With the fine bit the code has five bits, the coarse code times two plus trimf.
+    """
+    if bits < 1:
+        raise ValueError(f"a search needs at least one bit, not {bits}")
+    top_code = (1 << bits) - 1
     visited = {}
 
     def measure(code):
@@ -26,13 +32,13 @@ def production_search(f0_of, target=1.0e6):
 
     # successive approximation
     code = 0
-    for bit in BITS:
-        trial = code | bit
+    for position in reversed(range(bits)):
+        trial = code | (1 << position)
         if measure(trial) > target:
             code = trial
 
     # nearer neighbour
-    neighbours = [code, code + 1] if code < TOP_CODE else [code]
+    neighbours = [code, code + 1] if code < top_code else [code]
     best = min(neighbours, key=lambda candidate: abs(measure(candidate) - target))
     return Trim(best, visited[best], visited)
 

@@ -5,6 +5,7 @@ package bluebiquad_model;
 
   localparam real PI = 3.14159265358979;
   localparam int TOP_CODE = 15;
+  localparam int TOP_FINE_CODE = 31;
 
   typedef struct {
     real re;
@@ -61,13 +62,16 @@ package bluebiquad_model;
     real c15_n1;
     real c0_out;    // out includes the adc load
     real c15_out;
+    real cf_n1;     // the fine bit's own weight at each node
+    real cf_out;
     conveyor_t u1;  // xp follower and zp copy into n1
     conveyor_t u2;  // inverting xn follower and zn copy into out
   } filter_t;
 
-  // bank: C(k) = C0 + k Cu, binary weights from the unit that the whole span measures
-  function automatic real bank(real c0, real c15, int code);
-    return c0 + code * (c15 - c0) / TOP_CODE;
+  // bank: C(k) = C0 + k Cu + f Cf, binary weights from the unit that the whole span measures, and
+  // the fine bit f with the weight measured on its own
+  function automatic real bank(real c0, real c15, real cf, int code, bit fine);
+    return c0 + code * (c15 - c0) / TOP_CODE + (fine ? cf : 0.0);
   endfunction
 
   // I_z / V_y = beta alpha(s) / (rx + Z_L(s)), alpha(s) = alpha0 / (1 + s / wp), Z_L = R || cx
@@ -82,27 +86,27 @@ package bluebiquad_model;
     return over(complex_of(1.0, 0.0), complex_of(1.0 / r + g, 2.0 * PI * f * c));
   endfunction
 
-  function automatic complex_t response(filter_t p, int code, real f);
+  function automatic complex_t response(filter_t p, int code, real f, bit fine = 1'b0);
     complex_t first = times(stage(p.u1, p.r, f),
-                            node(p.r, p.u1.gz, bank(p.c0_n1, p.c15_n1, code) + p.u1.cz + p.u2.cy, f));
+                            node(p.r, p.u1.gz, bank(p.c0_n1, p.c15_n1, p.cf_n1, code, fine) + p.u1.cz + p.u2.cy, f));
     complex_t second = times(stage(p.u2, p.r, f),
-                             node(p.r, p.u2.gz, bank(p.c0_out, p.c15_out, code) + p.u2.cz, f));
+                             node(p.r, p.u2.gz, bank(p.c0_out, p.c15_out, p.cf_out, code, fine) + p.u2.cz, f));
     return times(first, second);
   endfunction
 
   // f0: the phase has moved 90 degrees from its DC value. The lag is unwrapped in 2% steps up from
   // 1 kHz, then the step that passes 90 degrees is bisected
-  function automatic real f0(filter_t p, int code);
+  function automatic real f0(filter_t p, int code, bit fine = 1'b0);
     real low = 1.0e3;
     real high;
     real middle;
     real lag_low = 0.0;
     real lag_high;
-    complex_t h_low = response(p, code, low);
+    complex_t h_low = response(p, code, low, fine);
     complex_t h_high;
     forever begin
       high = low * 1.02;
-      h_high = response(p, code, high);
+      h_high = response(p, code, high, fine);
       lag_high = lag_low - angle(over(h_high, h_low));
       if (lag_high >= PI / 2.0) break;
       low = high;
@@ -115,7 +119,7 @@ package bluebiquad_model;
     end
     repeat (40) begin
       middle = $sqrt(low * high);
-      h_high = response(p, code, middle);
+      h_high = response(p, code, middle, fine);
       lag_high = lag_low - angle(over(h_high, h_low));
       if (lag_high < PI / 2.0) begin
         low = middle;
@@ -135,6 +139,24 @@ package bluebiquad_model;
       if (f0(p, trial) > target) code = trial;
     end
     if (code < TOP_CODE && magnitude(f0(p, code + 1) - target) < magnitude(f0(p, code) - target)) code = code + 1;
+    return code;
+  endfunction
+
+  // f0 of a 5-bit code: the coarse code in its upper four bits, trimf in its lsb
+  function automatic real f0_fine(filter_t p, int fine_code);
+    return f0(p, fine_code >> 1, fine_code[0]);
+  endfunction
+
+  // the same search over 32 codes with the fine bit
+  function automatic int production_search_fine(filter_t p, real target);
+    int code = 0;
+    int trial;
+    for (int bit_index = 4; bit_index >= 0; bit_index--) begin
+      trial = code | (1 << bit_index);
+      if (f0_fine(p, trial) > target) code = trial;
+    end
+    if (code < TOP_FINE_CODE && magnitude(f0_fine(p, code + 1) - target) < magnitude(f0_fine(p, code) - target))
+      code = code + 1;
     return code;
   endfunction
 

@@ -18,6 +18,11 @@ module bluebiquad_tb;
   real covered_high[16];
   real trimmed_low[16];
   real trimmed_high[16];
+  real fine_worst_error;
+  real fine_covered_low[32];
+  real fine_covered_high[32];
+  real fine_trimmed_low[32];
+  real fine_trimmed_high[32];
 
   function automatic real argument(string name);
     real value;
@@ -47,6 +52,8 @@ module bluebiquad_tb;
     filter.c15_n1 = argument("c15_n1");
     filter.c0_out = argument("c0_out");
     filter.c15_out = argument("c15_out");
+    filter.cf_n1 = argument("cf_n1");
+    filter.cf_out = argument("cf_out");
     filter.u1 = conveyor("u1");
     filter.u2 = conveyor("u2");
 
@@ -84,6 +91,35 @@ module bluebiquad_tb;
                  k, covered_low[k], covered_high[k], trimmed_low[k] / 1.0e6, trimmed_high[k] / 1.0e6);
       else $display("spread code %2d: never chosen", k);
     $display("half_step_pct = %.4f", magnitude(worst_error));
+
+    // the same spread trimmed by the 5-bit search
+    for (int k = 0; k <= TOP_FINE_CODE; k++) begin
+      fine_covered_low[k] = 0.0;
+      fine_covered_high[k] = 0.0;
+    end
+    fine_worst_error = 0.0;
+    for (int point = 0; point < SPREAD_POINTS; point++) begin
+      scale = lowest_scale * (highest_scale / lowest_scale) ** (real'(point) / (SPREAD_POINTS - 1));
+      code = production_search_fine(with_resistors(filter, scale), TARGET_HZ);
+      trimmed = f0_fine(with_resistors(filter, scale), code);
+      error = 100.0 * (trimmed / TARGET_HZ - 1.0);
+      if (magnitude(error) > magnitude(fine_worst_error)) fine_worst_error = error;
+      if (fine_covered_low[code] == 0.0 || scale < fine_covered_low[code]) begin
+        fine_covered_low[code] = scale;
+        fine_trimmed_high[code] = trimmed;
+      end
+      if (scale > fine_covered_high[code]) begin
+        fine_covered_high[code] = scale;
+        fine_trimmed_low[code] = trimmed;
+      end
+    end
+    for (int k = 0; k <= TOP_FINE_CODE; k++)
+      if (fine_covered_high[k] > 0.0)
+        $display("spread fine code %2d: resistors x%.4f to x%.4f, trimmed f0 %.4f to %.4f MHz",
+                 k, fine_covered_low[k], fine_covered_high[k], fine_trimmed_low[k] / 1.0e6,
+                 fine_trimmed_high[k] / 1.0e6);
+      else $display("spread fine code %2d: never chosen", k);
+    $display("half_step_fine_pct = %.4f", magnitude(fine_worst_error));
     $finish;
   end
 endmodule

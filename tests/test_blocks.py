@@ -15,7 +15,8 @@ STAGES = {
         "cy": 66e-15, "gz": 0.25e-6, "cz": 55e-15},
 }
 
-PASSIVES = {"r_ohm": 20.4e3, "c0_n1": 5.19e-12, "c15_n1": 10.37e-12, "c0_out": 5.25e-12, "c15_out": 10.43e-12}
+PASSIVES = {"r_ohm": 20.4e3, "c0_n1": 5.19e-12, "c15_n1": 10.37e-12, "c0_out": 5.25e-12, "c15_out": 10.43e-12,
+            "cf_n1": 0.181e-12, "cf_out": 0.172e-12}
 
 NAMES = {1: ("y1", "xp1", "zp1"), 2: ("y2", "xn2", "zn2")}
 
@@ -81,6 +82,12 @@ def write_passives(folder, values=PASSIVES, frequency=GRID):
             "v(n1)": 1 / (leak + s * values[f"c{code}_n1"]),
             "v(out)": 1 / (leak + s * values[f"c{code}_out"]),
         })
+    write(folder / "fine0.txt", frequency, {
+        "v(end,vcm)": np.ones_like(s),
+        "i(vr)": -1 / values["r_ohm"] * np.ones_like(s),
+        "v(n1)": 1 / (leak + s * (values["c0_n1"] + values["cf_n1"])),
+        "v(out)": 1 / (leak + s * (values["c0_out"] + values["cf_out"])),
+    })
     return folder
 
 
@@ -185,6 +192,8 @@ def test_phase_advance_refused(tmp_path):
     ({"c0_n1": -5e-12}, "c0_n1"),
     ({"c15_out": 5e-3}, "c15_out"),
     ({"c15_n1": 5.0e-12}, "no more capacitance"),
+    ({"cf_n1": 0.5e-12}, "fine bit adds"),
+    ({"cf_out": 0.02e-12}, "fine bit adds"),
 ])
 def test_wrong_passive(tmp_path, change, message):
     write_passives(tmp_path, dict(PASSIVES, **change))

@@ -372,3 +372,23 @@ def test_output_noise():
 def test_output_noise_rejects_bad_log(log, message):
     with pytest.raises(ValueError, match=message):
         noise.output_noise(log)
+
+
+def test_five_bit_search_reaches_odd_codes():
+    # 32 codes falling 6 kHz apart from 1.1 MHz; 1.0 MHz lies between codes 16 and 17, nearer 17
+    table = {code: 1.1e6 - 6e3 * code for code in range(32)}
+    result = trim.production_search(table.__getitem__, 0.9995e6, bits=5)
+    assert result.code == 17
+    assert result.f0 == table[17]
+    assert all(code < 32 for code in result.visited)
+    assert trim.production_search(table.__getitem__, 0.9995e6).code == 15
+
+
+def test_five_bit_search_stops_at_top_code():
+    table = {code: 1.3e6 - 1e3 * code for code in range(32)}
+    assert trim.production_search(table.__getitem__, bits=5).code == 31
+
+
+def test_search_needs_a_bit():
+    with pytest.raises(ValueError):
+        trim.production_search(linear_table().__getitem__, bits=0)

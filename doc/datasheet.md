@@ -7,9 +7,9 @@ MIM capacitor, so that
 
     Vout/Vin = -G^2 / (sC + G)^2,   f0 = G / (2 pi C),   Q = 0.5
 
-f0 is the frequency where the phase has moved 90 degrees from its DC value of 180 degrees. A 4-bit
-binary bank in each capacitor trims f0 to 1.00 MHz. The filter has no logic: the trim code and the
-enable are pins.
+f0 is the frequency where the phase has moved 90 degrees from its DC value of 180 degrees. A binary
+bank in each capacitor (four bits and a half-unit fine bit) trims f0 to 1.00 MHz. The filter has no
+logic: the trim code and the enable are pins.
 
 ## Block diagram
 
@@ -20,7 +20,7 @@ enable are pins.
                     xn - Rd1 - vcm    R2 || C2(trim)    xp - Rd2 - vcm    R3 || C3(trim)
                     zn - vcm          to vcm / vss      zp - vcm          to vcm / vss
 
- iref --> bias --> source, tail and cascode lines to each conveyor   trim3..trim0 --> both banks
+ iref --> bias --> source, tail and cascode lines to each conveyor   trim3..trim0, trimf --> both banks
  vcm --> plate restore --> leaks of the open bank plates
 ```
 
@@ -37,9 +37,10 @@ u2 and its zn copy. Each unused X terminal drives a dummy 20 kOhm resistor to vc
 | iref | input | 10 uA sunk into an nfet diode, which stays on while en is low |
 | en | input | high enables; low leaves every bias line at a trickle, so the output stays near vcm |
 | trim3..trim0 | input | code 0 to 15 for both banks; a higher code adds capacitance and lowers f0 |
+| trimf | input | fine bit of both banks, a half unit below trim0; tie low for the 4-bit code |
 | vdd, vss | supply | 1.8 V and ground |
 
-SPICE order: `bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 vdd vss`.
+SPICE order: `bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 trimf vdd vss`.
 
 ## Operating conditions
 
@@ -180,6 +181,13 @@ f0 is largest at code 0, and the half step there sets the trim's worst error. Th
 RC product (about 1.77 to 1 with the followers' lag) needs the whole bank, so with 15 equal steps the
 half step near code 0 cannot fall below about 2.5%. The coverage table above gives, for each code, the
 scale of every resistor, against that corner's, over which the search picks that code.
+
+The fine bit trimf switches half a unit in each bank, so that trim3..trim0 and trimf form a binary
+5-bit code (the 4-bit code times two, plus trimf) with weights of 0.5, 1, 2, 4 and 8 units. The same
+search over these 32 codes, MSB first and then the nearer neighbour, halves the step. The trim bench
+runs it on the transistors, and the model runs it over the whole spread with the half unit's own
+measured weight, giving the 5-bit columns of the trim table and the second coverage table. With trimf
+tied low the filter is the 4-bit filter of every other row.
 
 f0 drifts with temperature, because res_high_po has a positive coefficient and the followers' lag
 grows as the die warms. A code found once at 27 C does not hold the 4% window over -20 to 85 C (the
