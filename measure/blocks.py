@@ -153,3 +153,25 @@ def passives(folder):
         if values[f"c{TOP_CODE}_{node}"] <= values[f"c0_{node}"]:
             raise BlockError(f"node {node} has no more capacitance at code {TOP_CODE} than at code 0")
     return values
+
+
+def node_passives(folder, nodes):
+    """The 20 kohm resistor and the capacitance of each of `nodes` at codes 0 and 15, from code0.txt and
+    code15.txt of a passive bench that drives the resistor with 1 V and each node with 1 A.
+    """
+    folder = Path(folder)
+    if not nodes:
+        raise BlockError("no node to read")
+    sweeps = {code: Sweep(folder / f"code{code}.txt") for code in (0, TOP_CODE)}
+
+    low = sweeps[0]
+    r_ohm = (low.at("v(end,vcm)", LOW_HZ) / -low.at("i(vr)", LOW_HZ)).real
+    values = {"r_ohm": _checked("r_ohm", r_ohm, RESISTANCE_OHM, " ohm")}
+
+    for node in nodes:
+        for code, sweep in sweeps.items():
+            capacitance = (1 / sweep.at(f"v({node})", FIT_HZ)).imag / _omega(FIT_HZ)
+            values[f"c{code}_{node}"] = _checked(f"c{code}_{node}", capacitance, NODE_FARAD, " F")
+        if values[f"c{TOP_CODE}_{node}"] <= values[f"c0_{node}"]:
+            raise BlockError(f"node {node} has no more capacitance at code {TOP_CODE} than at code 0")
+    return values
