@@ -3,16 +3,21 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from deck import DeckFailed, run  # noqa: E402
+from margin import injection_run  # noqa: E402
 from run import ac_response, result  # noqa: E402
-from measure import response, trim, wrdata  # noqa: E402
+from measure import loop, noise, response, spectrum, trim, wrdata  # noqa: E402
 
 TARGET_HZ = 1.0e6
 CODES = range(16)
+TONE_HZ = 100e3
+LOAD_OHM = 1e3
 
 
 def code_table():
@@ -36,12 +41,72 @@ def bench_trim():
     print(f"f0_cm_mhz = {f0 / 1e6:.6g}")
     print(f"atten_10m_cm_db = {response.attenuation_db(frequency, h, 10e6):.6g}")
 
+    run("source_cm.sp", code)
+    shifted = response.pole_frequency(*ac_response("source_cm.txt"))
+    print(f"2 pF across the source: f0 {shifted / 1e6:.4f} MHz at code {code}")
+    print(f"source_2p_cm_pct = {100 * (shifted / f0 - 1):.6g}")
 
-BENCHES = {"trim": bench_trim}
+
+def bench_tones():
+    table = code_table()
+    code, f0, _ = search(table)
+    print(f"production search chose code {code}, f0 {f0 / 1e6:.4f} MHz")
+
+    run("thd_cm.sp", code)
+    _, time, vectors = wrdata.read(result("thd_cm.txt"))
+    print(f"thd_cm_pct = {spectrum.thd_percent(time, vectors['i(vload)'], TONE_HZ, 10e-6, 5):.6g}")
+
+    run("blocker_cm.sp", code)
+    _, time, vectors = wrdata.read(result("blocker_cm.txt"))
+    # one period of the tone from 4 us holds 100 of the blocker, so the sum rejects it
+    gain = spectrum.gain_db(time, vectors["i(vdrive)"], vectors["i(vload)"], TONE_HZ, 4e-6)
+    print(f"gain_cm_db = {gain:.6g}")
+
+
+def bench_noise():
+    code, _, _ = search(code_table())
+    total, devices = noise.output_noise(run("noise_cm.sp", code))
+    # the load's own thermal noise belongs to the next stage, and .noise sources are uncorrelated
+    if "rload" not in devices:
+        raise ValueError("the noise run printed no contribution of rload")
+    load = devices.pop("rload")
+    own = (total**2 - load**2) ** 0.5
+    print(f"at code {code}, with the 1 kohm load's {load / LOAD_OHM * 1e9:.3f} nA, {total / LOAD_OHM * 1e9:.3f} nA")
+    print("largest contributors (nArms):")
+    for name, value in sorted(devices.items(), key=lambda pair: -pair[1])[:8]:
+        print(f"  {name} {value / LOAD_OHM * 1e9:.3f}")
+    print(f"iout_noise_cm_na = {own / LOAD_OHM * 1e9:.6g}")
+
+
+# break numbers of benches/stability_cm.sp
+LOOPS = {"u1.xp": 1, "u2.xp": 3}
+
+
+def bench_margins():
+    for name, index in LOOPS.items():
+        frequency, *voltage_run = injection_run(result(f"loop{index}-voltage.txt"), index)
+        current_frequency, *current_run = injection_run(result(f"loop{index}-current.txt"), index)
+        if not np.array_equal(frequency, current_frequency):
+            raise ValueError(f"loop {name}: the voltage and current runs have different frequencies")
+        gain = loop.loop_gain(voltage_run, current_run)
+        margin, unity = loop.phase_margin(frequency, gain)
+        try:
+            gain_db, phase_hz = loop.gain_margin(frequency, gain)
+            print(f"loop {name}: unity gain at {unity / 1e6:.4g} MHz, phase -180 degrees at {phase_hz / 1e6:.4g} MHz")
+        except loop.NoCrossing:
+            # the loss at the top of the sweep bounds it, as benches/margin.py reads it
+            gain_db = loop.gain_margin_bound(frequency, gain)
+            print(f"loop {name}: unity gain at {unity / 1e6:.4g} MHz, phase above -180 degrees up to "
+                  f"{frequency[-1] / 1e6:.4g} MHz, so the gain margin is a lower bound")
+        print(f"pm_cm_deg = {margin:.4g}")
+        print(f"gm_cm_db = {gain_db:.4g}")
+
+
+BENCHES = {"trim": bench_trim, "tones": bench_tones, "noise": bench_noise, "margins": bench_margins}
 
 if __name__ == "__main__":
     try:
         BENCHES[sys.argv[1]]()
-    except (DeckFailed, ValueError) as problem:
+    except (DeckFailed, ValueError, KeyError, OSError) as problem:
         print(f"bench failed: {problem}", file=sys.stderr)
         sys.exit(1)
