@@ -1,5 +1,6 @@
-"""Command benches of the current-mode filter: trim, tones and noise."""
+"""Command benches of the current-mode filter: trim, tones, noise, and the margins of its loop-break deck."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -63,14 +64,24 @@ def bench_tones():
     print(f"gain_cm_db = {gain:.6g}")
 
 
+def own_noise(total, devices, load="rload"):
+    """(the filter's own output noise, the load's) from a .noise total and its contributors.
+
+    The load's thermal noise belongs to the next stage, and .noise sources are uncorrelated, so it comes
+    off in quadrature. `devices` loses the load's entry.
+    """
+    if load not in devices:
+        raise ValueError(f"the noise run printed no contribution of {load}")
+    part = devices.pop(load)
+    if not 0 <= part <= total:
+        raise ValueError(f"{load} contributes {part:.4g} against a total of {total:.4g}")
+    return (total**2 - part**2) ** 0.5, part
+
+
 def bench_noise():
     code, _, _ = search(code_table())
     total, devices = noise.output_noise(run("noise_cm.sp", code))
-    # the load's own thermal noise belongs to the next stage, and .noise sources are uncorrelated
-    if "rload" not in devices:
-        raise ValueError("the noise run printed no contribution of rload")
-    load = devices.pop("rload")
-    own = (total**2 - load**2) ** 0.5
+    own, load = own_noise(total, devices)
     print(f"at code {code}, with the 1 kohm load's {load / LOAD_OHM * 1e9:.3f} nA, {total / LOAD_OHM * 1e9:.3f} nA")
     print("largest contributors (nArms):")
     for name, value in sorted(devices.items(), key=lambda pair: -pair[1])[:8]:
@@ -82,22 +93,31 @@ def bench_noise():
 LOOPS = {"u1.xp": 1, "u2.xp": 3}
 
 
-def bench_margins():
+def margins(folder):
+    """{loop: (phase margin in degrees, gain margin in dB, note)} from the injection runs in `folder`."""
+    found = {}
     for name, index in LOOPS.items():
-        frequency, *voltage_run = injection_run(result(f"loop{index}-voltage.txt"), index)
-        current_frequency, *current_run = injection_run(result(f"loop{index}-current.txt"), index)
+        frequency, *voltage_run = injection_run(Path(folder) / f"loop{index}-voltage.txt", index)
+        current_frequency, *current_run = injection_run(Path(folder) / f"loop{index}-current.txt", index)
         if not np.array_equal(frequency, current_frequency):
             raise ValueError(f"loop {name}: the voltage and current runs have different frequencies")
         gain = loop.loop_gain(voltage_run, current_run)
         margin, unity = loop.phase_margin(frequency, gain)
         try:
             gain_db, phase_hz = loop.gain_margin(frequency, gain)
-            print(f"loop {name}: unity gain at {unity / 1e6:.4g} MHz, phase -180 degrees at {phase_hz / 1e6:.4g} MHz")
+            note = f"unity gain at {unity / 1e6:.4g} MHz, phase -180 degrees at {phase_hz / 1e6:.4g} MHz"
         except loop.NoCrossing:
             # the loss at the top of the sweep bounds it, as benches/margin.py reads it
             gain_db = loop.gain_margin_bound(frequency, gain)
-            print(f"loop {name}: unity gain at {unity / 1e6:.4g} MHz, phase above -180 degrees up to "
-                  f"{frequency[-1] / 1e6:.4g} MHz, so the gain margin is a lower bound")
+            note = (f"unity gain at {unity / 1e6:.4g} MHz, phase above -180 degrees up to "
+                    f"{frequency[-1] / 1e6:.4g} MHz, so the gain margin is a lower bound")
+        found[name] = (margin, gain_db, note)
+    return found
+
+
+def bench_margins():
+    for name, (margin, gain_db, note) in margins(os.environ["SIGNOFF_DIR"]).items():
+        print(f"loop {name}: {note}")
         print(f"pm_cm_deg = {margin:.4g}")
         print(f"gm_cm_db = {gain_db:.4g}")
 

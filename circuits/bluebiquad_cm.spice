@@ -43,9 +43,8 @@ cwin iin vss 15f
 .ends bluebiquad_cm_core
 
 * the input node stands where out stands in the voltage-mode filter, without the adc's 2 pF but with
-* the source's 0.5 pF and u1's y (0.14 pF). n1 keeps capacitor_n1, so this fixed part alone sets the
-* trim range: code 0 at ss_hot gives 1.046 MHz and code 15 at ff_cold 0.953 MHz, extracted conveyor.
-* With 0.3 pF more, code 0 at ss_hot falls under 1.04 MHz
+* the source's 0.5 pF and u1's y (0.14 pF). n1 keeps capacitor_n1, so this fixed part alone places the
+* trim range: code 0 gives 1.046 MHz at ss_hot and code 15 0.953 MHz at ff_cold, extracted conveyor
 .subckt capacitor_in top trim3 trim2 trim1 trim0 trimf restore vss
 xc top vss sky130_fd_pr__cap_mim_m3_1 w=43.7 l=43.7
 xb top trim3 trim2 trim1 trim0 trimf restore vss trim_bank

@@ -415,3 +415,18 @@ Three attempts on the conveyor, all at ss_cold on the schematic at code 3:
    frequencies. This was set aside.
 
 The psrr row stays open. A fix needs both the cascoded first stages and more loop gain at 1 MHz.
+
+Current-mode second stage slow on its own bias lines
+----------------------------------------------------
+
+In the current-mode filter u2 uses its xp follower, which the voltage-mode filter leaves as a dummy on
+u2's bias lines with a 9 uA tail. The model bench measured that follower's pole at 5.3 MHz at tt,
+4.1 MHz at ss_hot and 6.6 MHz at ff_cold, against 11.7, 9.0 and 14.2 MHz for u1's. Its lag at
+1 MHz moved f0 down by about 10%, and by more at ss_hot than at ff_cold. With a 45.68 um fixed input
+capacitor, code 0 gave 0.912 MHz at ss_hot and code 15 0.879 MHz at ff_cold, a ratio of 1.038 where
+covering the spread needs 1.04/0.96 = 1.083, and the input capacitor is the only fixed part of the
+variant's own. u2 was moved onto u1's bias lines (18.7 uA xp tail, 13 uA sources), which gives it
+u1's follower in the same loads: 1.015 and 0.938 MHz, a ratio of 1.082. The fixed input capacitor
+was then reduced to 43.9 um (1.043 MHz at ss_hot code 0) and 43.7 um, which gives 1.046 and
+0.953 MHz. All figures are from signoff sim model_cm and trim_cm runs with the conveyor extracted,
+before the variant's first commit.
