@@ -19,10 +19,11 @@ rt0 t0d trim0 1k
 vtf tfd 0 {vdd*fine}
 rtf tfd trimf 1k
 
-* mixer output: a deck's current source drives node drive, and vdrive reads it
+* mixer output: a deck's current source from vcm drives node drive, and vdrive reads it. The source's
+* resistance returns to vcm too, so that it carries no dc current
 vdrive drive iin 0
 rsource iin vcm 1meg
-csource iin 0 {csource}
+csource iin vcm {csource}
 
 * next stage's current input, read through vload
 vload iout load 0

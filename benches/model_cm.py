@@ -1,6 +1,5 @@
 """Model bench of the current-mode filter: block benches, then its real-number model, against the transistors."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cm  # noqa: E402
 import deck  # noqa: E402
 from measure import blocks, response  # noqa: E402
-from model import BenchFailed, CONVEYOR_KEYS, command, folder, printed  # noqa: E402
+from model import BenchFailed, CONVEYOR_KEYS, command, folder, model_f0  # noqa: E402
 
 COMPARED_CODES = (0, 8, 15)
 MODEL_SOURCES = [ROOT / "model" / "bluebiquad.sv", ROOT / "model" / "bluebiquad_cm.sv",
@@ -49,13 +48,6 @@ def run_model(conveyors, passives):
              "--top-module", "bluebiquad_cm_tb", *map(str, MODEL_SOURCES)], "model_cm_build")
     return command([str(folder() / "model_cm" / "Vbluebiquad_cm_tb"), *plusargs(conveyors, passives)],
                    "model_cm_run")
-
-
-def model_f0(log):
-    table = {int(code): float(mhz) * 1e6 for code, mhz in re.findall(r"(?m)^model code +(\d+): f0 (\S+) MHz", log)}
-    if sorted(table) != list(range(16)):
-        raise BenchFailed(f"the model printed f0 for codes {sorted(table)}, not 0 to 15")
-    return table
 
 
 def main():
