@@ -29,6 +29,12 @@ RESPONSE_CODES = (0, 8, 15)
 OUTPUT = "v(out)-v(vcm)"
 SOURCE = "v(src)-v(vcm)"
 
+# response plots: bench, output and source vectors of its code files, title, file name
+RESPONSES = [
+    ("trim", OUTPUT, SOURCE, "low-pass, H = (v(out) - v(vcm)) / (v(src) - v(vcm))", "response.png"),
+    ("trim_cm", "i(vload)", "i(vdrive)", "current-mode, H = i(iout) / i(iin)", "response_cm.png"),
+]
+
 CODE_LINE = re.compile(r"code\s+(\d+):\s+f0\s+(\S+)\s+MHz")
 CHOSEN_LINE = re.compile(r"production search chose code\s+(\d+)")
 TRIMMED_LINE = re.compile(r"f0_mhz\s*=\s*(\S+)")
@@ -150,20 +156,20 @@ def trims(run, corners):
     return table
 
 
-def curve(run, code):
-    path = run / "spec" / "trim" / TYPICAL / f"code{code:02d}.txt"
+def curve(run, code, bench="trim", output=OUTPUT, source=SOURCE):
+    path = run / "spec" / bench / TYPICAL / f"code{code:02d}.txt"
     if not path.is_file():
         raise RunError(f"{path}: missing")
     try:
         _, frequency, vectors = wrdata.read(path, scale="frequency")
     except ValueError as problem:
         raise RunError(str(problem)) from None
-    for name in (OUTPUT, SOURCE):
+    for name in (output, source):
         if name not in vectors or not np.iscomplexobj(vectors[name]):
             raise RunError(f"{path}: no complex vector {name}")
-    if np.any(vectors[SOURCE] == 0):
-        raise RunError(f"{path}: {SOURCE} is zero in the sweep")
-    h = vectors[OUTPUT] / vectors[SOURCE]
+    if np.any(vectors[source] == 0):
+        raise RunError(f"{path}: {source} is zero in the sweep")
+    h = vectors[output] / vectors[source]
     try:
         f0 = response.pole_frequency(frequency, h)
     except ValueError as problem:
@@ -193,7 +199,7 @@ def finish(figure, text, path):
     pyplot.close(figure)
 
 
-def draw_response(curves, text, path):
+def draw_response(curves, title, text, path):
     figure, (magnitude, phase) = pyplot.subplots(2, 1, sharex=True, figsize=(6.4, 5.0))
     for item in curves:
         degrees = np.degrees(np.unwrap(np.angle(item.h)))
@@ -209,7 +215,7 @@ def draw_response(curves, text, path):
     phase.xaxis.set_major_formatter(ticker.EngFormatter(unit="Hz"))
     for axes in (magnitude, phase):
         axes.grid(True, linewidth=0.4, alpha=0.5)
-    magnitude.set_title(f"Response at {TYPICAL}, H = (v(out) - v(vcm)) / (v(src) - v(vcm))", fontsize=10)
+    magnitude.set_title(f"Response at {TYPICAL}, {title}", fontsize=10)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     finish(figure, text, path)
 
@@ -264,16 +270,18 @@ def main(arguments):
             raise RunError(f"{options.run}: no such run folder")
         corners, limits = specification()
         table = trims(options.run, corners)
-        curves = [curve(options.run, code) for code in RESPONSE_CODES]
+        responses = [([curve(options.run, code, bench, output, source) for code in RESPONSE_CODES], title, name)
+                     for bench, output, source, title, name in RESPONSES]
     except RunError as problem:
         sys.exit(f"plots: {problem}")
 
     text = caption(options.run, options.commit)
     options.out.mkdir(parents=True, exist_ok=True)
-    draw_response(curves, text, options.out / "response.png")
+    for curves, title, name in responses:
+        draw_response(curves, title, text, options.out / name)
     draw_f0_code(table, limits, text, options.out / "f0_code.png")
     draw_f0_trimmed(table, limits, text, options.out / "f0_trimmed.png")
-    for name in ("response.png", "f0_code.png", "f0_trimmed.png"):
+    for name in [name for *_, name in RESPONSES] + ["f0_code.png", "f0_trimmed.png"]:
         print(options.out / name)
 
 

@@ -288,6 +288,65 @@ def electrical_table(run, table):
     return markdown(["parameter", "conditions", "min", "typ", "max", "unit"], [list(row) for row in rows])
 
 
+# each variant: its trim and model benches with the figures they print, and the rows of its
+# electrical table as (row, conditions, unit, corners)
+VARIANTS = {
+    "current-mode": {
+        "trim": "trim_cm", "trimmed": "f0_cm_mhz", "model": "model_cm", "error": "f0_error_cm_pct",
+        "rows": [
+            ("f0_trimmed_cm", "f0 after trim", "code from the production search", "MHz", CORNERS),
+            ("dc_gain_cm", "DC current gain", "Iout / Iin at 100 Hz", "dB", CORNERS),
+            ("atten_10mhz_cm", "attenuation at 10 MHz", "below the DC gain, trimmed", "dB", CORNERS),
+            ("thd_cm", "THD", "100 kHz, 5 uA peak, trimmed", "%", CORNERS),
+            ("noise_cm", "output current noise", "10 kHz to 2 MHz, without the load's own, tt and ss_hot", "nArms",
+             ["tt", "ss_hot"]),
+            ("main_cm", "tone gain with a blocker", "2.5 uA at 100 kHz with 2.5 uA at 10 MHz", "dB", CORNERS),
+            ("stability_cm", "phase margin", "both xp follower loops", "deg", CORNERS),
+            ("gain_margin_cm", "gain margin", "both xp follower loops", "dB", CORNERS),
+            ("supply_current_cm", "supply current", "en high, tt", "uA", ["tt"]),
+            ("source_cap_cm", "f0 shift with 2 pF at the source", "against 0.5 pF, at the same code", "%", CORNERS),
+            ("model_f0_cm", "model f0 error", "codes 0, 8 and 15", "%", CORNERS),
+        ],
+    },
+}
+
+
+def variant_tables(run, table, variant):
+    """The electrical and trim tables of one variant, from its rows and its trim and model logs."""
+    setting = VARIANTS[variant]
+    trims = {}
+    for corner in CORNERS:
+        text = log_text(run, setting["trim"], corner, "command.log")
+        codes = {int(code): float(mhz) for code, mhz in found(text, r"^code +(\d+): f0 (\S+) MHz", f"{variant} trim {corner}")}
+        chosen = int(found(text, r"^production search chose code (\d+)", f"{variant} trim {corner}")[-1])
+        f0 = float(found(text, rf"^{setting['trimmed']} = (\S+)", f"{variant} trim {corner}")[-1])
+        model = log_text(run, setting["model"], corner, "command.log")
+        errors = found(model, rf"^{setting['error']} = (\S+)", f"{variant} model {corner}")
+        trims[corner] = (codes, chosen, f0, errors)
+
+    def before(code):
+        found_values = {corner: trims[corner][0][code] for corner in CORNERS}
+        return number(min(found_values.values())), number(found_values["tt"]), number(max(found_values.values()))
+
+    def span(name, corners):
+        found_values = [value for corner in corners for value in table.get((name, corner), [])]
+        if not found_values:
+            raise Missing(f"no values of {name}")
+        typical = table.get((name, "tt"), [])
+        return number(min(found_values)), number(typical[0]) if len(typical) == 1 else "", number(max(found_values))
+
+    rows = [(f"f0 before trim, code {code}", "", *before(code), "MHz") for code in (0, 8, 15)]
+    rows += [(label, conditions, *span(name, corners), unit) for name, label, conditions, unit, corners in setting["rows"]]
+    electrical = markdown(["parameter", "conditions", "min", "typ", "max", "unit"], [list(row) for row in rows])
+
+    body = [[corner, f"{codes[0]:.4f}", f"{codes[8]:.4f}", f"{codes[15]:.4f}", str(chosen), f"{f0:.4f}",
+             " / ".join(f"{float(error):+.2f}" for error in errors)]
+            for corner, (codes, chosen, f0, errors) in trims.items()]
+    trim = markdown(["corner", "f0 code 0 (MHz)", "f0 code 8 (MHz)", "f0 code 15 (MHz)", "code chosen",
+                     "trimmed f0 (MHz)", "model error at 0 / 8 / 15 (%)"], body)
+    return electrical, trim
+
+
 def titled(sections):
     lines = []
     for title, table in sections:
@@ -295,13 +354,16 @@ def titled(sections):
     return lines
 
 
-def replace(path, text):
+def replace(path, text, part=""):
+    """Put text between the results markers of `part` (the low-pass filter's when empty)."""
+    begin = BEGIN.replace("results:", f"results {part}:") if part else BEGIN
+    end = END.replace("results", f"results {part}") if part else END
     old = path.read_text()
-    if BEGIN not in old or END not in old:
-        raise Missing(f"{path} has no results markers")
-    head, rest = old.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    path.write_text(f"{head}{BEGIN}\n{text}\n{END}{tail}")
+    if begin not in old or end not in old:
+        raise Missing(f"{path} has no markers {begin} and {end}")
+    head, rest = old.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    path.write_text(f"{head}{begin}\n{text}\n{end}{tail}")
 
 
 def main():
@@ -340,6 +402,11 @@ def main():
 
     replace(ROOT / "README.md", "\n".join(readme))
     replace(ROOT / "doc" / "datasheet.md", "\n".join(sheet))
+    for variant in VARIANTS:
+        electrical, trim = variant_tables(arguments.run, table, variant)
+        replace(ROOT / "doc" / "datasheet.md", "\n".join(
+            [f"Over the four corners, from {run_name}, with the conveyor extracted:", "", *electrical] +
+            titled([("Trim at each corner, from the variant's trim and model benches:", trim)])), variant)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ plots = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(plots)
 
 CORNERS, LIMITS = plots.specification()
-NAMES = ["response.png", "f0_code.png", "f0_trimmed.png"]
+NAMES = [name for *_, name in plots.RESPONSES] + ["f0_code.png", "f0_trimmed.png"]
 
 
 def f0_table(corner):
@@ -27,11 +27,11 @@ def write_log(path, corner):
     return table[code]
 
 
-def write_response(path, f0_mhz):
+def write_response(path, f0_mhz, output=plots.OUTPUT, source=plots.SOURCE):
     # two real poles at f0, inverting, so the phase has moved 90 degrees at f0
     frequency = np.logspace(4, np.log10(30e6), 200)
     h = -1 / (1 + 1j * frequency / (f0_mhz * 1e6)) ** 2
-    header = " frequency" + " v(out)-v(vcm)" * 2 + " v(src)-v(vcm)" * 2
+    header = " frequency" + f" {output}" * 2 + f" {source}" * 2
     rows = [f" {f:.10e} {value.real:.10e} {value.imag:.10e} 1.0 0.0" for f, value in zip(frequency, h)]
     path.write_text("\n".join([header, *rows]) + "\n")
 
@@ -45,8 +45,11 @@ def run(tmp_path):
         place.mkdir(parents=True)
         trimmed = write_log(place / "command.log", corner)
         records.append(f"f0_trimmed,{corner},{trimmed:.6g},MHz,schematic")
-    for code in plots.RESPONSE_CODES:
-        write_response(folder / "spec" / "trim" / plots.TYPICAL / f"code{code:02d}.txt", f0_table(plots.TYPICAL)[code])
+    for bench, output, source, *_ in plots.RESPONSES:
+        (folder / "spec" / bench / plots.TYPICAL).mkdir(parents=True, exist_ok=True)
+        for code in plots.RESPONSE_CODES:
+            write_response(folder / "spec" / bench / plots.TYPICAL / f"code{code:02d}.txt",
+                           f0_table(plots.TYPICAL)[code], output, source)
     (folder / "spec" / "values.csv").write_text("\n".join(records) + "\n")
     return folder
 

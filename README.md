@@ -25,7 +25,7 @@ no logic bench and no digital flow.
                     xn - Rd1 - vcm    R2 || C2(trim)    xp - Rd2 - vcm    R3 || C3(trim)
                     zn - vcm          to vcm / vss      zp - vcm          to vcm / vss
 
- iref --> bias --> bsrc, btailp, btailn, bcas to each conveyor   trim3..trim0 --> both banks   en --> bias
+ iref --> bias --> bsrc, btailp, btailn, bcas to each conveyor   trim3..trim0, trimf --> both banks   en --> bias
  vcm --> plate_restore --> restore --> both banks
 ```
 
@@ -36,7 +36,7 @@ copy. Each unused X terminal drives a dummy 20 kOhm resistor to vcm, so no follo
 |---|---|---|
 | dxccii | circuits/dxccii.spice, layout/dxccii.py | xp follower (nfet pair, nfet common-source driver under a pfet current source), xn follower (differential difference pairs with cascoded tails, same output stage), zp and zn copies; each follower senses its X through its own port (xps, xns), joined to X in bluebiquad |
 | bias | circuits/bias.spice | an always-on reference diode, a pfet master with a copy into a diode for each tail and cascode line, and level-shifted pfet diodes for the source lines; with en low every line keeps a trickle of about 1/800 of its current and the source lines are held at vdd |
-| trim_bank | circuits/trim_bank.spice | 15 unit cap_mim_m3_1 in binary groups, bottom plates switched to vss by nfets, and a leak nfet on each plate gated by restore |
+| trim_bank | circuits/trim_bank.spice | 15 unit cap_mim_m3_1 in binary groups and a half unit for trimf, bottom plates switched to vss by nfets, and a leak nfet on each plate gated by restore |
 | plate_restore | circuits/plate_restore.spice | a replica of an open bank plate on vcm and a two-stage comparator that raises restore while the replica sits more than 33 to 45 mV above vss |
 | bluebiquad | circuits/bluebiquad.spice | two conveyors, bias, the plate restore, six 20 kOhm resistors, fixed MIM capacitors, two banks and estimated route loads |
 
