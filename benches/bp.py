@@ -1,0 +1,85 @@
+"""Benches of the band-pass filter that need the trim code or a script: trim, thd, noise and loop margins."""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import margin  # noqa: E402
+import run as coded  # noqa: E402
+from deck import DeckFailed, run  # noqa: E402
+from measure import bandpass, loop, response, trim  # noqa: E402
+
+TARGET_HZ = 1.0e6
+CODES = range(16)
+
+# (loop, c5 code) pairs that stability_bp.sp writes
+BREAKS = [("u1.xp", 1, 0), ("u1.xn", 2, 0), ("u2.xp", 3, 0), ("u2.xn", 4, 0), ("u2.xn", 4, 15)]
+
+
+def folder():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def code_table():
+    """The ac response of every code, from one ngspice run of trim_bp.sp, with each code's centre."""
+    run("trim_bp.sp")
+    table = {code: coded.ac_response(f"code{code:02d}.txt") for code in CODES}
+    for code, (frequency, h) in table.items():
+        print(f"code {code:2d}: centre {bandpass.centre_frequency(frequency, h) / 1e6:.4f} MHz, "
+              f"peak {bandpass.peak_gain_db(frequency, h):.3f} dB")
+    return table
+
+
+def searched_code():
+    table = code_table()
+    found = trim.production_search(lambda code: bandpass.centre_frequency(*table[code]), TARGET_HZ)
+    print(f"production search chose code {found.code}")
+    return found, table
+
+
+def bench_trim():
+    found, table = searched_code()
+    frequency, h = table[found.code]
+    print(f"f0_mhz_bp = {found.f0 / 1e6:.6g}")
+    print(f"centre_gain_db_bp = {response.gain_db(frequency, h, found.f0):.6g}")
+    print(f"peak {bandpass.peak_gain_db(frequency, h):.4f} dB")
+    print(f"rejection_10k_db_bp = {bandpass.rejection_db(frequency, h, 10e3):.6g}")
+    print(f"rejection_10m_db_bp = {bandpass.rejection_db(frequency, h, 10e6):.6g}")
+
+
+def bench_margins():
+    for name, index, code in BREAKS:
+        stem = f"loop{index}-code{code}"
+        frequency, *voltage_run = margin.injection_run(folder() / f"{stem}-voltage.txt", index)
+        current_frequency, *current_run = margin.injection_run(folder() / f"{stem}-current.txt", index)
+        if len(frequency) != len(current_frequency) or (frequency != current_frequency).any():
+            raise ValueError(f"loop {name}: the voltage and current runs have different frequencies")
+        gain = loop.loop_gain(voltage_run, current_run)
+        phase_margin, unity = loop.phase_margin(frequency, gain)
+        try:
+            gain_margin, phase_hz = loop.gain_margin(frequency, gain)
+            where = f"phase -180 degrees at {phase_hz / 1e6:.4g} MHz"
+        except loop.NoCrossing:
+            # as in margin.py: the loss at the top of the sweep, a lower bound
+            gain_margin = loop.gain_margin_bound(frequency, gain)
+            where = f"phase above -180 degrees up to {frequency[-1] / 1e6:.4g} MHz, gain margin a lower bound"
+        print(f"loop {name}, c5 code {code}: unity gain at {unity / 1e6:.4g} MHz, {where}")
+        print(f"pm_deg = {phase_margin:.4g}")
+        print(f"gm_db = {gain_margin:.4g}")
+
+
+BENCHES = {"trim": bench_trim, "margins": bench_margins}
+
+if __name__ == "__main__":
+    try:
+        BENCHES[sys.argv[1]]()
+    except (KeyError, IndexError) as problem:
+        print(f"bench failed: no bench {problem}", file=sys.stderr)
+        sys.exit(1)
+    except (DeckFailed, ValueError, OSError) as problem:
+        print(f"bench failed: {problem}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,56 @@
+* bluebiquad_bp, the band-pass channel of the dxccii biquad
+
+.subckt bluebiquad_bp inp out vcm iref en trim3 trim2 trim1 trim0 trimf vdd vss
+xcore inp out vcm iref en trim3 trim2 trim1 trim0 trimf xp1 xp1 xn1 xn1 xp2 xp2 xn2 xn2 vdd vss
++ bluebiquad_bp_core
+.ends bluebiquad_bp
+
+* the filter with each follower's x and sense gate as separate ports, for the loop-break bench
+.subckt bluebiquad_bp_core inp out vcm iref en trim3 trim2 trim1 trim0 trimf xp1 xps1 xn1 xns1 xp2 xps2
++ xn2 xns2 vdd vss
+
+xbias iref en bsrc1 btailp1 btailn1 bcas1 bsrc2 btailp2 btailn2 bcas2 vdd vss bias
+
+* input buffer: xp follower, zp into n1
+xu1 inp xp1 xps1 xn1 xns1 n1 vcm vcm bsrc1 btailp1 btailn1 bcas1 vdd vss dxccii
+* band-pass stage: inverting xn follower into rs and c5, zn into out
+xu2 n1 xp2 xps2 xn2 xns2 vcm out vcm bsrc2 btailp2 btailn2 bcas2 vdd vss dxccii
+
+xr4 xp1 vcm vss resistor_20k
+* n1 carries no capacitor. With one on n1 as well, the three poles put the centre near 0.6 of
+* the low-pass f0 at each code, out of the banks' reach
+xr2 n1 vcm vss resistor_20k
+* rs = r3/2, so that rs c5 = r3 c3 with c5 = 2 c3: a double pole at the centre, q = 0.5 and unit
+* peak gain. Rs also keeps the xn loop's load resistive from the centre up
+xrs1 xn2 c5 vss resistor_20k
+xrs2 xn2 c5 vss resistor_20k
+xk5 c5 vcm trim3 trim2 trim1 trim0 trimf restore vss capacitor_c5
+xr3 out vcm vss resistor_20k
+xk3 out trim3 trim2 trim1 trim0 trimf restore vss capacitor_out
+* dummy loads keep the unused followers closed
+xrd1 xn1 vcm vss resistor_20k
+xrd2 xp2 vcm vss resistor_20k
+
+xrestore restore vcm btailp1 vdd vss plate_restore
+
+* estimated wiring, as in the low-pass filter
+xwx1 xp1 vss x_route
+xwx2 xn1 vss x_route
+xwx3 xp2 vss x_route
+xwx4 xn2 vss x_route
+cwn1 n1 vss 25f
+cwin inp vss 15f
+
+.ends bluebiquad_bp_core
+
+* c5: twice the out node. Two banks give twice its step, and the fixed part makes up twice out's
+* code-0 total less the two banks' open plates, the 2 pF adc load included
+.subckt capacitor_c5 top vcm trim3 trim2 trim1 trim0 trimf restore vss
+xc top vss sky130_fd_pr__cap_mim_m3_1 w=64.0 l=64.0
+xba top trim3 trim2 trim1 trim0 trimf restore vss trim_bank
+xbb top trim3 trim2 trim1 trim0 trimf restore vss trim_bank
+* dc path for x and the top plate, at least 2 mohm at ff_cold: its leak-through at 10 kHz stays
+* well under the 30 dB rejection
+xl top vcm vss sky130_fd_pr__res_high_po w=0.35 l=2700
+cw top vss 60f
+.ends capacitor_c5
