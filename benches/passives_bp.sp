@@ -11,7 +11,7 @@ vr end vcm dc 0 ac 1
 xr end vcm 0 resistor_20k
 
 * out with the adc load, c5 with its leak to vcm; plate leaks off, 1 gohm sets the operating point
-xk3 out trim3 trim2 trim1 trim0 trimf 0 0 capacitor_out
+xk3 out trim3 trim2 trim1 trim0 trimf 0 0 capacitor_out_bp
 xk5 c5 vcm trim3 trim2 trim1 trim0 trimf 0 0 capacitor_c5
 rout out vcm 1g
 iout 0 out dc 0 ac 1

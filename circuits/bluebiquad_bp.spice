@@ -20,13 +20,14 @@ xr4 xp1 vcm vss resistor_20k
 * n1 carries no capacitor. With one on n1 as well, the three poles put the centre near 0.6 of
 * the low-pass f0 at each code, out of the banks' reach
 xr2 n1 vcm vss resistor_20k
-* rs = r3/2, so that rs c5 = r3 c3 with c5 = 2 c3: a double pole at the centre, q = 0.5 and unit
-* peak gain. Rs also keeps the xn loop's load resistive from the centre up
+* rs, 12 kohm: (20k + 20k || 20k) || 20k
 xrs1 xn2 c5 vss resistor_20k
-xrs2 xn2 c5 vss resistor_20k
+xrs2 xn2 rsm vss resistor_20k
+xrs3 rsm c5 vss resistor_20k
+xrs4 rsm c5 vss resistor_20k
 xk5 c5 vcm trim3 trim2 trim1 trim0 trimf restore vss capacitor_c5
 xr3 out vcm vss resistor_20k
-xk3 out trim3 trim2 trim1 trim0 trimf restore vss capacitor_out
+xk3 out trim3 trim2 trim1 trim0 trimf restore vss capacitor_out_bp
 * dummy loads keep the unused followers closed
 xrd1 xn1 vcm vss resistor_20k
 xrd2 xp2 vcm vss resistor_20k
@@ -46,7 +47,7 @@ cwin inp vss 15f
 * c5: twice the out node. Two banks give twice its step, and the fixed part makes up twice out's
 * code-0 total less the two banks' open plates, the 2 pF adc load included
 .subckt capacitor_c5 top vcm trim3 trim2 trim1 trim0 trimf restore vss
-xc top vss sky130_fd_pr__cap_mim_m3_1 w=64.0 l=64.0
+xc top vss sky130_fd_pr__cap_mim_m3_1 w=65.6 l=65.6
 xba top trim3 trim2 trim1 trim0 trimf restore vss trim_bank
 xbb top trim3 trim2 trim1 trim0 trimf restore vss trim_bank
 * dc path for x and the top plate, at least 2 mohm at ff_cold: its leak-through at 10 kHz stays
@@ -54,3 +55,9 @@ xbb top trim3 trim2 trim1 trim0 trimf restore vss trim_bank
 xl top vcm vss sky130_fd_pr__res_high_po w=0.35 l=2700
 cw top vss 60f
 .ends capacitor_c5
+
+.subckt capacitor_out_bp top trim3 trim2 trim1 trim0 trimf restore vss
+xc top vss sky130_fd_pr__cap_mim_m3_1 w=29.1 l=29.1
+xb top trim3 trim2 trim1 trim0 trimf restore vss trim_bank
+cw top vss 30f
+.ends capacitor_out_bp
