@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import margin  # noqa: E402
 import run as coded  # noqa: E402
 from deck import DeckFailed, run  # noqa: E402
-from measure import bandpass, loop, response, trim  # noqa: E402
+from measure import bandpass, loop, noise, response, spectrum, trim, wrdata  # noqa: E402
 
 TARGET_HZ = 1.0e6
 CODES = range(16)
@@ -51,6 +51,23 @@ def bench_trim():
     print(f"rejection_10m_db_bp = {bandpass.rejection_db(frequency, h, 10e6):.6g}")
 
 
+def bench_thd():
+    found, _ = searched_code()
+    run("thd_bp.sp", found.code)
+    _, time, vectors = wrdata.read(coded.result("thd.txt"))
+    # ten periods after 10 us, once the start has died away
+    print(f"thd_pct_bp = {spectrum.thd_percent(time, next(iter(vectors.values())), TARGET_HZ, 10e-6, 5):.6g}")
+
+
+def bench_noise():
+    found, _ = searched_code()
+    total, devices = noise.output_noise(run("noise_bp.sp", found.code))
+    print("largest contributors (uVrms):")
+    for name, value in sorted(devices.items(), key=lambda pair: -pair[1])[:8]:
+        print(f"  {name} {value * 1e6:.2f}")
+    print(f"vout_uvrms_bp = {total * 1e6:.6g}")
+
+
 def bench_margins():
     for name, index, code in BREAKS:
         stem = f"loop{index}-code{code}"
@@ -72,7 +89,7 @@ def bench_margins():
         print(f"gm_db = {gain_margin:.4g}")
 
 
-BENCHES = {"trim": bench_trim, "margins": bench_margins}
+BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "margins": bench_margins}
 
 if __name__ == "__main__":
     try:

@@ -1,7 +1,9 @@
 import math
+from pathlib import Path
 
 import numpy as np
 
+from . import blocks
 from .response import gain_db
 from .samples import paired
 
@@ -50,3 +52,60 @@ def _checked(freq, h):
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise ValueError("frequency must be positive and increasing")
     return freq, h
+
+
+def output_inductance(folder, position, parameters):
+    """Series inductance of a follower's output, from benches/conveyor.sp's x-port run at 1 MHz, in H.
+
+    The run drives 1 A into x with y at ac ground, so x sees the output impedance in parallel with the
+    position's load and x's own capacitance. `parameters` are that position's from blocks.conveyor.
+    As the loop gain falls, the output impedance rises like an inductance, which rings with c5.
+    """
+    names = blocks.POSITIONS[position]
+    sweep = blocks.Sweep(Path(folder) / "xport.txt")
+    w = 2 * math.pi * blocks.FIT_HZ
+    vx = sweep.at(f"v({names['x']},vcm)", blocks.FIT_HZ)
+    output = 1 / (1 / vx - 1 / parameters["R_load"] - 1j * w * parameters["cx"])
+    inductance = output.imag / w
+    if not 0 <= inductance < 1e-2:
+        raise blocks.BlockError(f"u{position} output inductance {inductance:.4g} H is outside 0 to 10 mH")
+    return float(inductance)
+
+
+def passives(folder):
+    """The 20 kohm resistor, out and c5 at codes 0 and 15 from benches/passives_bp.sp."""
+    folder = Path(folder)
+    sweeps = {code: blocks.Sweep(folder / f"code{code}.txt") for code in (0, blocks.TOP_CODE)}
+    low = sweeps[0]
+    r_ohm = (low.at("v(end,vcm)", blocks.LOW_HZ) / -low.at("i(vr)", blocks.LOW_HZ)).real
+    values = {"r_ohm": blocks._checked("r_ohm", r_ohm, blocks.RESISTANCE_OHM, " ohm")}
+
+    # 1 A of ac current into each node
+    for node in ("out", "c5"):
+        for code, sweep in sweeps.items():
+            capacitance = (1 / sweep.at(f"v({node})", blocks.FIT_HZ)).imag / (2 * math.pi * blocks.FIT_HZ)
+            values[f"c{code}_{node}"] = blocks._checked(f"c{code}_{node}", capacitance, blocks.NODE_FARAD, " F")
+        if values[f"c{blocks.TOP_CODE}_{node}"] <= values[f"c0_{node}"]:
+            raise blocks.BlockError(f"node {node} has no more capacitance at code {blocks.TOP_CODE} than at code 0")
+    return values
+
+
+def follower_pole(folder, position, parameters, inductance):
+    """The follower's own pole in Hz, once its output impedance rx + s lx is taken out of the x/y gain.
+
+    blocks.conveyor takes the output as rx alone, so the inductance's phase under a 20 kohm load ends up in
+    its pole. With c5 in place of that load the inductance acts by itself, and counting it twice would move
+    the model's centre.
+    """
+    names = blocks.POSITIONS[position]
+    follower = blocks.Sweep(Path(folder) / "follower.txt")
+    hz = blocks.FIT_HZ
+    w = 2 * math.pi * hz
+    load = 1 / (1 / parameters["R_load"] + 1j * w * parameters["cx"])
+    gain = follower.at(f"v({names['x']},vcm)", hz) / follower.at(f"v({names['y']},vcm)", hz)
+    alpha = gain * (parameters["rx"] + 1j * w * inductance + load) / load
+    lag = -np.angle(alpha / parameters["alpha0"])
+    if not 0 < lag < math.pi / 2:
+        raise blocks.BlockError(f"u{position} alpha lags {math.degrees(lag):.3g} degrees at {hz:g} Hz once the "
+                                "output inductance is out, so no single pole fits it")
+    return blocks._checked(f"u{position} pole_hz", hz / math.tan(lag), blocks.POLE_HZ, " Hz")
