@@ -85,8 +85,8 @@ def bench_margins():
             gain_margin = loop.gain_margin_bound(frequency, gain)
             where = f"phase above -180 degrees up to {frequency[-1] / 1e6:.4g} MHz, gain margin a lower bound"
         print(f"loop {name}, c5 code {code}: unity gain at {unity / 1e6:.4g} MHz, {where}")
-        print(f"pm_deg = {phase_margin:.4g}")
-        print(f"gm_db = {gain_margin:.4g}")
+        print(f"pm_deg_bp = {phase_margin:.4g}")
+        print(f"gm_db_bp = {gain_margin:.4g}")
 
 
 BENCHES = {"trim": bench_trim, "thd": bench_thd, "noise": bench_noise, "margins": bench_margins}

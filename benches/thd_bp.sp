@@ -11,6 +11,6 @@ ven en0 0 {vdd}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 20u 0 2n
+tran 1n 16u 0 2n
 wrdata thd.txt v(out)-v(vcm)
 .endc
