@@ -415,3 +415,72 @@ Three attempts on the conveyor, all at ss_cold on the schematic at code 3:
    frequencies. This was set aside.
 
 The psrr row stays open. A fix needs both the cascoded first stages and more loop gain at 1 MHz.
+
+Band-pass centre out of the banks' reach with three poles
+---------------------------------------------------------
+
+The band-pass was first built with n1 as in the low-pass filter (R2 with capacitor_n1), out with
+capacitor_out, u2's inverting follower into a 10 kOhm series resistor and C5 of about twice a node
+(two banks and a 69.4 um fixed MIM). The n1 pole, the out pole and the pole of Rs with C5 all sit near
+the centre, so the phase reaches 90 degrees near 0.58 of G/C, and the trim bench read 0.658 MHz at
+ss_hot and 0.844 MHz at tt at code 0, with -2.1 and -2.2 dB at the centre (trim_bp, extracted
+conveyor, the tree of commit 2533505 with capacitor_n1 added on n1 and C5's fixed part at 69.4 um).
+No sizing of the 0.35 pF banks reaches
+1 MHz there: a node small enough for the centre makes the first step near 15%. n1 now carries no
+capacitor, so u1 buffers the input, and Rs with C5 takes the place of the n1 pole. With Rs C5 equal
+to R3 C3 and C5 twice C3, the response is a double pole at G/C3 with unit gain.
+
+Band-pass gain, trim range and the inverting follower's margin
+--------------------------------------------------------------
+
+Into Rs and C5 the inverting follower's output impedance rises with frequency like an inductance
+(0.26 mH at tt from the conveyor's x-port run), so its x to y gain peaks 7% at 1 MHz, the centre
+falls and the gain rises, more at low codes. Each sizing below is from trim_bp and stability_bp on
+the extracted conveyor, on the tree of commit 2533505 with the sizes named (the second is that commit,
+the last c60a9ab); the margin is u2's xn loop at code 0, ff_cold, where C5 is smallest.
+
+#. Rs 10 kOhm, C5 fixed part 69.4 um, capacitor_out: 65.97 degrees, but code 0 at ss_hot read
+   0.997 MHz against the 1.04 MHz of the bank check, and the centre gain +0.76 dB at ss_hot.
+#. C5 fixed part 64.0 um: code 0 at ss_hot 1.070 MHz and the centre gain +0.13 to -0.10 dB at the
+   trimmed codes, but 63.54 degrees.
+#. Rs 12 kOhm, so that Rs C5 holds at the smaller C5, and out on its own fixed part of 31.2 um to
+   keep the centre: 66.33 degrees and code 0 at ss_hot at 1.071 MHz, but -0.61 dB at ff_cold.
+#. C5 65.6 um and out 29.1 um, as built: 66.92 degrees, code 0 at ss_hot 1.074 MHz, code 15 at
+   ff_cold 0.899 MHz, and centre gains of +0.27 (ss_hot) to -0.40 dB (ff_cold). The spread comes
+   from the 2 pF ADC load, which does not follow the MIM corners, and from the follower's peaking.
+
+Band-pass distortion at the centre
+----------------------------------
+
+thd_bp reads 2.34% at tt (1 MHz, 100 mV peak, extracted conveyor, commit c60a9ab), almost all second and
+third harmonic from u2's xn follower. A scratch deck of the same circuit printing each node's harmonics
+read 2.19% and 1.78% at xn2 against 0.53% and 0.11% at n1. At the
+centre the follower must carry out's whole current, about 6 uA peak from a 10 uA source, and its loop
+gain at 1 MHz is near 6, so the output stage's distortion is little reduced. Three attempts, all at tt
+on the same tree:
+
+#. R4 and R2 of u1 at 40 kOhm (two in series) to halve u1's current: n1 fell to 0.18% but out
+   stayed at 1.96% and 1.27%.
+#. The load shared with u1's inverting follower, each driving half of C5 behind 24 kOhm with both
+   zn copies into out: xn2 fell to 0.78% and 0.79%, but u1's follower, on 9 uA tails, gave 1.63%
+   and 3.34%, out 1.04% and 1.54%, and the rejection at 10 kHz fell to 30.8 dB.
+#. C5 driven by u2's xp follower and its zp copy: 3.44% and 0.52% at out.
+
+The row stays missed. A fix needs more loop gain at 1 MHz or more output current in u2's followers,
+which are the conveyor's and the bias network's.
+
+Band-pass output excursion at enable
+------------------------------------
+
+While en is low the inverting follower's driver gate cannot fall below its tail node, about 0.53 V at
+ss_hot, so the driver sinks about 0.12 uA. In the low-pass filter R5 supplies it with 2 mV of drop; in
+the band-pass only the 2.5 MOhm leak on C5's top plate does, so x and C5 sit 0.29 V below vcm, and at
+enable C5's recharge is copied onto out: +198.7 mV at ss_hot, +93.7 mV at tt (enable_bp, extracted
+conveyor, commit c60a9ab). Two attempts at ss_hot, on the same tree:
+
+#. C5 driven by u2's xp follower: x sat 0.17 V low and the excursion was +186.6 mV.
+#. The leak at 1.25 MOhm (1.06 MOhm at ff_cold): +123.6 mV, with the rejection at 10 kHz at 32.3 dB
+   at ff_cold and 32.4 dB at ss_hot. It is below the 2 MOhm that bounds the leak-through, so it
+   was not kept.
+
+The row stays missed at ss_hot with the leak at 2 MOhm or more.
