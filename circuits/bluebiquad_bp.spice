@@ -20,7 +20,8 @@ xr4 xp1 vcm vss resistor_20k
 * n1 carries no capacitor. With one on n1 as well, the three poles put the centre near 0.6 of
 * the low-pass f0 at each code, out of the banks' reach
 xr2 n1 vcm vss resistor_20k
-* rs, 12 kohm: (20k + 20k || 20k) || 20k
+* rs, 12 kohm as (20k + 20k || 20k) || 20k. Rs c5 near r3 c3 puts a second pole at the centre.
+* At r3/2 the xn loop kept 63.5 degrees at code 0, ff_cold, once c5 was cut for the trim range
 xrs1 xn2 c5 vss resistor_20k
 xrs2 xn2 rsm vss resistor_20k
 xrs3 rsm c5 vss resistor_20k
@@ -44,18 +45,22 @@ cwin inp vss 15f
 
 .ends bluebiquad_bp_core
 
-* c5: twice the out node. Two banks give twice its step, and the fixed part makes up twice out's
-* code-0 total less the two banks' open plates, the 2 pF adc load included
+* c5, about 2.3 times out at code 0 and 2.1 at code 15 (8.98 and 19.33 pF at tt, passives bench).
+* Two banks give twice out's step. The fixed part sets the gain at the centre, about +0.3 dB at
+* ss_hot to -0.4 dB at ff_cold, with code 0 at ss_hot above 1.04 MHz
 .subckt capacitor_c5 top vcm trim3 trim2 trim1 trim0 trimf restore vss
 xc top vss sky130_fd_pr__cap_mim_m3_1 w=65.6 l=65.6
 xba top trim3 trim2 trim1 trim0 trimf restore vss trim_bank
 xbb top trim3 trim2 trim1 trim0 trimf restore vss trim_bank
-* dc path for x and the top plate, at least 2 mohm at ff_cold: its leak-through at 10 kHz stays
-* well under the 30 dB rejection
+* dc path for x and the top plate, 2.5 mohm, 2.1 at ff_cold. Its leak-through at 10 kHz costs
+* about 0.5 dB of rejection. While en is low u2's driver still sinks about 0.12 ua through it,
+* which leaves x 0.29 v low at ss_hot and kicks out at enable
 xl top vcm vss sky130_fd_pr__res_high_po w=0.35 l=2700
 cw top vss 60f
 .ends capacitor_c5
 
+* out with a smaller fixed part than the low-pass filter's, 3.85 pF at code 0 with the 2 pF adc
+* load, so that the centre clears 1.04 MHz at ss_hot code 0 with the second pole in place
 .subckt capacitor_out_bp top trim3 trim2 trim1 trim0 trimf restore vss
 xc top vss sky130_fd_pr__cap_mim_m3_1 w=29.1 l=29.1
 xb top trim3 trim2 trim1 trim0 trimf restore vss trim_bank
