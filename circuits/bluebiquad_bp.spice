@@ -53,7 +53,7 @@ xc top vss sky130_fd_pr__cap_mim_m3_1 w=65.6 l=65.6
 xba top trim3 trim2 trim1 trim0 trimf restore vss trim_bank
 xbb top trim3 trim2 trim1 trim0 trimf restore vss trim_bank
 * dc path for x and the top plate, 2.5 mohm, 2.1 at ff_cold. Its leak-through at 10 kHz costs
-* about 0.5 dB of rejection. While en is low u2's driver still sinks about 0.12 ua through it,
+* under 1 dB of rejection. While en is low u2's driver still sinks about 0.12 ua through it,
 * which leaves x 0.29 v low at ss_hot and kicks out at enable
 xl top vcm vss sky130_fd_pr__res_high_po w=0.35 l=2700
 cw top vss 60f
