@@ -27,6 +27,10 @@ xrs2 xn2 rsm vss resistor_20k
 xrs3 rsm c5 vss resistor_20k
 xrs4 rsm c5 vss resistor_20k
 xk5 c5 vcm trim3 trim2 trim1 trim0 trimf restore vss capacitor_c5
+* holds c5 at vcm while en is low, against the disabled driver's residual sink, so that c5 has
+* nothing to recharge through out at enable. Body on vcm in its own n-well, so it conducts with en
+* at vss at every corner and is off with en high
+xhold c5 en vcm vcm sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr3 out vcm vss resistor_20k
 xk3 out trim3 trim2 trim1 trim0 trimf restore vss capacitor_out_bp
 * dummy loads keep the unused followers closed

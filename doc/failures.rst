@@ -416,7 +416,6 @@ Three attempts on the conveyor, all at ss_cold on the schematic at code 3:
 
 The psrr row stays open. A fix needs both the cascoded first stages and more loop gain at 1 MHz.
 
-<<<<<<< HEAD
 Current-mode second stage slow on its own bias lines
 ----------------------------------------------------
 
@@ -431,7 +430,7 @@ u1's follower in the same loads: 1.015 and 0.938 MHz, a ratio of 1.082. The fixe
 was then reduced to 43.9 um (1.043 MHz at ss_hot code 0) and 43.7 um, which gives 1.046 and
 0.953 MHz. All figures are from signoff sim model_cm and trim_cm runs with the conveyor extracted,
 before the variant's first commit.
-=======
+
 Band-pass centre out of the banks' reach with three poles
 ---------------------------------------------------------
 
@@ -499,5 +498,8 @@ conveyor, commit c60a9ab). Two attempts at ss_hot, on the same tree:
    at ff_cold and 32.4 dB at ss_hot. It is below the 2 MOhm that bounds the leak-through, so it
    was not kept.
 
-The row stays missed at ss_hot with the leak at 2 MOhm or more.
->>>>>>> bp
+#. A pfet from C5's top plate to vcm, gated by en and with its body on vcm in its own n-well, which
+   holds C5 at vcm while en is low and is off while en is high. With the 2.5 MOhm leak kept, the
+   enable_bp bench read +46.4 mV at ss_hot, +34.5 mV at tt, +19.6 mV at ss_cold and +27.5 mV at
+   ff_cold, and trim_bp at ff_cold read the same centre, gain and rejection as before (signoff sim,
+   extracted conveyor, on the merge of the band-pass variant). This was kept.
