@@ -37,7 +37,9 @@ datasheet: deps
 
 # every bench with the conveyor from its schematic, for the readme's schematic column
 schematic: deps gds
-	$(SIM) ac trim thd noise filter model offset supply stability cell enable code_change blocker swing psrr drift sources sampling --schematic --out build/schematic
+	$(SIM) ac trim thd noise filter model offset supply stability cell enable code_change blocker swing psrr drift \
+		sources sampling trim_cm ac_cm tones_cm noise_cm stability_cm model_cm trim_bp thd_bp noise_bp offset_bp \
+		enable_bp code_change_bp stability_bp cell_bp model_bp --schematic --out build/schematic
 
 # runs kept out of ci, recorded in doc/design_review.rst
 thd-mismatch: deps gds

@@ -20,4 +20,9 @@ let enable_high_mv_bp = deviation_high*1e3
 let enable_low_mv_bp = deviation_low*1e3
 let enable_settle_us_bp = (last_out-2.001u)*1e6
 print enable_high_mv_bp enable_low_mv_bp enable_settle_us_bp
+
+* settled supply current of the filter alone; the bench's iref mirror runs from its own source
+meas tran idd_avg avg i(vdd) from=25u to=30u
+let idd_bp_ua = -idd_avg*1e6
+print idd_bp_ua
 .endc

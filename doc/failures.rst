@@ -491,7 +491,7 @@ While en is low the inverting follower's driver gate cannot fall below its tail 
 ss_hot, so the driver sinks about 0.12 uA. In the low-pass filter R5 supplies it with 2 mV of drop; in
 the band-pass only the 2.5 MOhm leak on C5's top plate does, so x and C5 sit 0.29 V below vcm, and at
 enable C5's recharge is copied onto out: +198.7 mV at ss_hot, +93.7 mV at tt (enable_bp, extracted
-conveyor, commit c60a9ab). Two attempts at ss_hot, on the same tree:
+conveyor, commit c60a9ab). Three attempts at ss_hot:
 
 #. C5 driven by u2's xp follower: x sat 0.17 V low and the excursion was +186.6 mV.
 #. The leak at 1.25 MOhm (1.06 MOhm at ff_cold): +123.6 mV, with the rejection at 10 kHz at 32.3 dB
