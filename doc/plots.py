@@ -19,7 +19,7 @@ from matplotlib import pyplot, ticker  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import response, wrdata  # noqa: E402
+from measure import bandpass, response, wrdata  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "bluebiquad.limits.toml"
 LIMIT_ROW = "f0_trimmed"
@@ -29,10 +29,15 @@ RESPONSE_CODES = (0, 8, 15)
 OUTPUT = "v(out)-v(vcm)"
 SOURCE = "v(src)-v(vcm)"
 
-# response plots: bench, output and source vectors of its code files, title, file name
+# response plots: bench, output and source vectors of its code files, title, file name, and how its
+# f0 or centre is found
 RESPONSES = [
-    ("trim", OUTPUT, SOURCE, "low-pass, H = (v(out) - v(vcm)) / (v(src) - v(vcm))", "response.png"),
-    ("trim_cm", "i(vload)", "i(vdrive)", "current-mode, H = i(iout) / i(iin)", "response_cm.png"),
+    ("trim", OUTPUT, SOURCE, "low-pass, H = (v(out) - v(vcm)) / (v(src) - v(vcm))", "response.png",
+     response.pole_frequency),
+    ("trim_cm", "i(vload)", "i(vdrive)", "current-mode, H = i(iout) / i(iin)", "response_cm.png",
+     response.pole_frequency),
+    ("trim_bp", OUTPUT, SOURCE, "band-pass, H = (v(out) - v(vcm)) / (v(src) - v(vcm))", "response_bp.png",
+     bandpass.centre_frequency),
 ]
 
 CODE_LINE = re.compile(r"code\s+(\d+):\s+f0\s+(\S+)\s+MHz")
@@ -156,7 +161,7 @@ def trims(run, corners):
     return table
 
 
-def curve(run, code, bench="trim", output=OUTPUT, source=SOURCE):
+def curve(run, code, bench="trim", output=OUTPUT, source=SOURCE, centre=response.pole_frequency):
     path = run / "spec" / bench / TYPICAL / f"code{code:02d}.txt"
     if not path.is_file():
         raise RunError(f"{path}: missing")
@@ -171,7 +176,7 @@ def curve(run, code, bench="trim", output=OUTPUT, source=SOURCE):
         raise RunError(f"{path}: {source} is zero in the sweep")
     h = vectors[output] / vectors[source]
     try:
-        f0 = response.pole_frequency(frequency, h)
+        f0 = centre(frequency, h)
     except ValueError as problem:
         raise RunError(f"{path}: {problem}") from None
     return Curve(code, frequency, h, f0)
@@ -270,8 +275,8 @@ def main(arguments):
             raise RunError(f"{options.run}: no such run folder")
         corners, limits = specification()
         table = trims(options.run, corners)
-        responses = [([curve(options.run, code, bench, output, source) for code in RESPONSE_CODES], title, name)
-                     for bench, output, source, title, name in RESPONSES]
+        responses = [([curve(options.run, code, bench, output, source, centre) for code in RESPONSE_CODES], title, name)
+                     for bench, output, source, title, name, centre in RESPONSES]
     except RunError as problem:
         sys.exit(f"plots: {problem}")
 
@@ -281,7 +286,7 @@ def main(arguments):
         draw_response(curves, title, text, options.out / name)
     draw_f0_code(table, limits, text, options.out / "f0_code.png")
     draw_f0_trimmed(table, limits, text, options.out / "f0_trimmed.png")
-    for name in [name for *_, name in RESPONSES] + ["f0_code.png", "f0_trimmed.png"]:
+    for name in [item[4] for item in RESPONSES] + ["f0_code.png", "f0_trimmed.png"]:
         print(options.out / name)
 
 

@@ -292,7 +292,7 @@ def electrical_table(run, table):
 # electrical table as (row, conditions, unit, corners)
 VARIANTS = {
     "current-mode": {
-        "trim": "trim_cm", "trimmed": "f0_cm_mhz", "model": "model_cm", "error": "f0_error_cm_pct",
+        "trim": "trim_cm", "code": "f0", "trimmed": "f0_cm_mhz", "model": "model_cm", "error": "f0_error_cm_pct",
         "rows": [
             ("f0_trimmed_cm", "f0 after trim", "code from the production search", "MHz", CORNERS),
             ("dc_gain_cm", "DC current gain", "Iout / Iin at 100 Hz", "dB", CORNERS),
@@ -308,6 +308,27 @@ VARIANTS = {
             ("model_f0_cm", "model f0 error", "codes 0, 8 and 15", "%", CORNERS),
         ],
     },
+    "band-pass": {
+        "trim": "trim_bp", "code": "centre", "trimmed": "f0_mhz_bp", "model": "model_bp", "error": "f0_error_pct_bp",
+        "rows": [
+            ("f0_centre_bp", "centre after trim", "code from the production search", "MHz", CORNERS),
+            ("peak_gain_bp", "gain at the centre", "trimmed", "dB", CORNERS),
+            ("rejection_bp", "rejection at 10 kHz", "below the gain at the centre", "dB", CORNERS),
+            ("rejection_10mhz_bp", "rejection at 10 MHz", "below the gain at the centre", "dB", CORNERS),
+            ("thd_bp", "THD", "1 MHz, 100 mV peak, trimmed", "%", CORNERS),
+            ("noise_bp", "output noise", "10 kHz to 2 MHz, tt and ss_hot", "uVrms", ["tt", "ss_hot"]),
+            ("offset_bp", "output offset", "mean -3 and +3 sigma of 30 samples, tt", "mV", ["tt"]),
+            ("supply_current_bp", "supply current", "en high, tt", "uA", ["tt"]),
+            ("enable_bp", "enable time", "en rising to within 1 mV", "us", CORNERS),
+            ("enable_high_bp", "excursion above, after en rises", "", "mV", CORNERS),
+            ("enable_low_bp", "excursion below, after en rises", "", "mV", CORNERS),
+            ("code_change_bp", "kick of the first code change", "after a supply ramp, en high", "mV", CORNERS),
+            ("stability_bp", "phase margin", "every follower loop, C5 at codes 0 and 15", "deg", CORNERS),
+            ("gain_margin_bp", "gain margin", "every follower loop, C5 at codes 0 and 15", "dB", CORNERS),
+            ("x_node_cap_bp", "capacitance of u2's x", "as its z copy sees it, 1 MHz", "fF", CORNERS),
+            ("model_f0_bp", "model centre error", "codes 0, 8 and 15", "%", CORNERS),
+        ],
+    },
 }
 
 
@@ -317,7 +338,8 @@ def variant_tables(run, table, variant):
     trims = {}
     for corner in CORNERS:
         text = log_text(run, setting["trim"], corner, "command.log")
-        codes = {int(code): float(mhz) for code, mhz in found(text, r"^code +(\d+): f0 (\S+) MHz", f"{variant} trim {corner}")}
+        codes = {int(code): float(mhz)
+                 for code, mhz in found(text, rf"^code +(\d+): {setting['code']} (\S+) MHz", f"{variant} trim {corner}")}
         chosen = int(found(text, r"^production search chose code (\d+)", f"{variant} trim {corner}")[-1])
         f0 = float(found(text, rf"^{setting['trimmed']} = (\S+)", f"{variant} trim {corner}")[-1])
         model = log_text(run, setting["model"], corner, "command.log")

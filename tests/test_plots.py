@@ -10,7 +10,7 @@ plots = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(plots)
 
 CORNERS, LIMITS = plots.specification()
-NAMES = [name for *_, name in plots.RESPONSES] + ["f0_code.png", "f0_trimmed.png"]
+NAMES = [item[4] for item in plots.RESPONSES] + ["f0_code.png", "f0_trimmed.png"]
 
 
 def f0_table(corner):
@@ -27,10 +27,13 @@ def write_log(path, corner):
     return table[code]
 
 
-def write_response(path, f0_mhz, output=plots.OUTPUT, source=plots.SOURCE):
-    # two real poles at f0, inverting, so the phase has moved 90 degrees at f0
+def write_response(path, f0_mhz, output=plots.OUTPUT, source=plots.SOURCE, band_pass=False):
+    # two real poles at f0, inverting, so the phase has moved 90 degrees at f0; the band-pass adds a
+    # zero at dc, which puts its centre at f0 too
     frequency = np.logspace(4, np.log10(30e6), 200)
     h = -1 / (1 + 1j * frequency / (f0_mhz * 1e6)) ** 2
+    if band_pass:
+        h = h * 2j * frequency / (f0_mhz * 1e6)
     header = " frequency" + f" {output}" * 2 + f" {source}" * 2
     rows = [f" {f:.10e} {value.real:.10e} {value.imag:.10e} 1.0 0.0" for f, value in zip(frequency, h)]
     path.write_text("\n".join([header, *rows]) + "\n")
@@ -45,11 +48,11 @@ def run(tmp_path):
         place.mkdir(parents=True)
         trimmed = write_log(place / "command.log", corner)
         records.append(f"f0_trimmed,{corner},{trimmed:.6g},MHz,schematic")
-    for bench, output, source, *_ in plots.RESPONSES:
+    for bench, output, source, _, _, centre in plots.RESPONSES:
         (folder / "spec" / bench / plots.TYPICAL).mkdir(parents=True, exist_ok=True)
         for code in plots.RESPONSE_CODES:
             write_response(folder / "spec" / bench / plots.TYPICAL / f"code{code:02d}.txt",
-                           f0_table(plots.TYPICAL)[code], output, source)
+                           f0_table(plots.TYPICAL)[code], output, source, centre is not plots.response.pole_frequency)
     (folder / "spec" / "values.csv").write_text("\n".join(records) + "\n")
     return folder
 
@@ -143,3 +146,11 @@ def test_chosen_code_against_table(run, tmp_path):
     code = int(chosen.split()[-1])
     edit(log, chosen, f"production search chose code {code + 1}")
     fails(run, tmp_path, "disagrees", f"chosen code {code + 1}")
+
+
+def test_band_pass_curve_reads_its_centre(run):
+    bench, output, source, _, _, centre = plots.RESPONSES[-1]
+    assert centre is plots.bandpass.centre_frequency
+    for code in plots.RESPONSE_CODES:
+        curve = plots.curve(run, code, bench, output, source, centre)
+        assert curve.f0 / 1e6 == pytest.approx(f0_table(plots.TYPICAL)[code], rel=1e-3)
