@@ -369,6 +369,34 @@ def variant_tables(run, table, variant):
     return electrical, trim
 
 
+# the three filters: name, top cell, rows of trimmed f0 or centre, gain, noise, distortion and supply current
+FILTERS = [
+    ("low-pass", "bluebiquad", "f0_trimmed", "dc_gain", ("noise_target", "uVrms"), ("thd", "100 kHz, 100 mV"),
+     "supply_current_target"),
+    ("current-mode low-pass", "bluebiquad_cm", "f0_trimmed_cm", "dc_gain_cm", ("noise_cm", "nArms"),
+     ("thd_cm", "100 kHz, 5 uA"), "supply_current_cm"),
+    ("band-pass", "bluebiquad_bp", "f0_centre_bp", "peak_gain_bp", ("noise_bp", "uVrms"), ("thd_bp", "1 MHz, 100 mV"),
+     "supply_current_bp"),
+]
+
+
+def filters_table(table, run_name):
+    """Main figures of the three filters side by side, each over the corners that its row runs at."""
+    def spread(name, digits=4):
+        found_values = [value for corner in CORNERS for value in table.get((name, corner), [])]
+        if not found_values:
+            raise Missing(f"no values of {name}")
+        low, high = min(found_values), max(found_values)
+        return number(low, digits) if low == high else f"{number(low, digits)} to {number(high, digits)}"
+
+    body = [[label, f"`{cell}`", spread(f0), spread(gain, 3), f"{spread(noise, 3)} {unit}", f"{spread(thd, 3)} ({tone})",
+             spread(supply)]
+            for label, cell, f0, gain, (noise, unit), (thd, tone), supply in FILTERS]
+    header = ["filter", "top cell", "trimmed f0 or centre (MHz)", "gain at DC or centre (dB)",
+              "output noise, 10 kHz to 2 MHz", "THD (%)", "supply current, tt (uA)"]
+    return [f"Over the four corners, from {run_name}:", ""] + markdown(header, body)
+
+
 def titled(sections):
     lines = []
     for title, table in sections:
@@ -423,6 +451,7 @@ def main():
         ("Receiver margins at each corner:", margins)])
 
     replace(ROOT / "README.md", "\n".join(readme))
+    replace(ROOT / "README.md", "\n".join(filters_table(table, run_name)), "filters")
     replace(ROOT / "doc" / "datasheet.md", "\n".join(sheet))
     for variant in VARIANTS:
         electrical, trim = variant_tables(arguments.run, table, variant)
