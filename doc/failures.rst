@@ -503,3 +503,12 @@ conveyor, commit c60a9ab). Three attempts at ss_hot:
    enable_bp bench read +46.4 mV at ss_hot, +34.5 mV at tt, +19.6 mV at ss_cold and +27.5 mV at
    ff_cold, and trim_bp at ff_cold read the same centre, gain and rejection as before (signoff sim,
    extracted conveyor, on the merge of the band-pass variant). This was kept.
+
+Variant models built against the older bank function
+----------------------------------------------------
+
+The current-mode and band-pass models were written beside the fine bit's change to the low-pass model,
+which gave the bank function the fine bit's weight and state as new arguments in the middle of its
+list. Their calls with the old three arguments no longer compiled, and the CI run on commit a3d1b0c
+read model_f0_cm and model_f0_bp as not measured at every corner. The fine bit's arguments now follow
+the code, with defaults for a bank without it, and all three models build.

@@ -70,7 +70,7 @@ package bluebiquad_model;
 
   // bank: C(k) = C0 + k Cu + f Cf, binary weights from the unit that the whole span measures, and
   // the fine bit f with the weight measured on its own
-  function automatic real bank(real c0, real c15, real cf, int code, bit fine);
+  function automatic real bank(real c0, real c15, int code, real cf = 0.0, bit fine = 1'b0);
     return c0 + code * (c15 - c0) / TOP_CODE + (fine ? cf : 0.0);
   endfunction
 
@@ -88,9 +88,9 @@ package bluebiquad_model;
 
   function automatic complex_t response(filter_t p, int code, real f, bit fine = 1'b0);
     complex_t first = times(stage(p.u1, p.r, f),
-                            node(p.r, p.u1.gz, bank(p.c0_n1, p.c15_n1, p.cf_n1, code, fine) + p.u1.cz + p.u2.cy, f));
+                            node(p.r, p.u1.gz, bank(p.c0_n1, p.c15_n1, code, p.cf_n1, fine) + p.u1.cz + p.u2.cy, f));
     complex_t second = times(stage(p.u2, p.r, f),
-                             node(p.r, p.u2.gz, bank(p.c0_out, p.c15_out, p.cf_out, code, fine) + p.u2.cz, f));
+                             node(p.r, p.u2.gz, bank(p.c0_out, p.c15_out, code, p.cf_out, fine) + p.u2.cz, f));
     return times(first, second);
   endfunction
 

@@ -14,7 +14,7 @@ package bluebiquad_cm_model;
     real c_source;
     real r_load;    // next stage's input resistance on iout
     conveyor_t u1;  // xp follower and zp copy into n1
-    conveyor_t u2;  // xp follower on u2's bias lines, zp copy into iout
+    conveyor_t u2;  // xp follower on u1's bias lines, zp copy into iout
   } filter_cm_t;
 
   // Iout / Iin = Z_in(s) * stage_1(s) * Z_n1(s) * stage_2(s) * divider(s)

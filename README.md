@@ -1,20 +1,31 @@
 # bluebiquad
 
-bluebiquad is one channel of a trimmable second-order low-pass baseband filter for the I and Q paths of
-a low-IF receiver, placed between the mixer and the ADC, in SKY130 at 1.8 V. Two dual-X second-generation
-current conveyors (DXCCII) form two lossy integrators, each with a 20 kOhm res_high_po resistor and a MIM
-capacitor, so that
+bluebiquad is a set of trimmable second-order channel filters for the I and Q baseband paths of a
+low-IF receiver, placed between the mixer and the ADC, in SKY130 at 1.8 V. Each is built from two
+dual-X second-generation current conveyors (DXCCII), 20 kOhm res_high_po resistors and MIM
+capacitors with binary trim banks, and each is one channel. The low-pass filter is the product of the
+specification, and the current-mode low-pass and the band-pass filters reuse its leaf cells for a
+second channel.
 
-    Vout/Vin = -G^2 / (sC + G)^2,   f0 = G / (2 pi C),   Q = 0.5
+| filter | top cell | transfer function | pins (SPICE order) |
+|---|---|---|---|
+| low-pass | `bluebiquad` | Vout/Vin = -G^2 / ((sC2 + G)(sC3 + G)) | inp out vcm iref en trim3 trim2 trim1 trim0 trimf vdd vss |
+| current-mode low-pass | `bluebiquad_cm` | Iout/Iin = G^2 / ((sC1 + G)(sC2 + G)) | iin iout vcm iref en trim3 trim2 trim1 trim0 trimf vdd vss |
+| band-pass | `bluebiquad_bp` | Vout/Vin = -Y5 / (sC3 + G), Y5 = sC5 / (1 + s Rs C5) | inp out vcm iref en trim3 trim2 trim1 trim0 trimf vdd vss |
 
-A 4-bit binary bank in each capacitor trims f0 to 1.00 MHz. f0 is the frequency where the phase has moved
-90 degrees from its DC value of 180 degrees.
+<!-- results filters: made by doc/results.py, do not edit by hand -->
+<!-- end of results filters -->
+
+G is 1 / 20 kOhm and every C is a node capacitor of about 8 pF with its bank. f0 = G / (2 pi C) with
+Q = 0.5 in the low-pass filters, and it is the frequency where the phase has moved 90 degrees from its
+DC value. The band-pass's centre is where its phase has moved 90 degrees from its low-frequency value.
+The banks (trim3..trim0 and a half-unit fine bit, trimf) trim f0 or the centre to 1.00 MHz.
 
 The conveyor is drawn, DRC and LVS clean, and every row below simulates it extracted in both of its
 positions. Bias, the trim banks and the plate restore are transistors at schematic level with junction
 areas, and every net between blocks carries an estimated route load until the channel is drawn. The
-datasheet is doc/datasheet.md. The filter has no logic (the trim code and enable are pins), so there is
-no logic bench and no digital flow.
+datasheet is doc/datasheet.md. The filters have no logic (the trim code and enable are pins), so there
+is no logic bench and no digital flow.
 
 ## Block diagram
 
@@ -29,8 +40,32 @@ no logic bench and no digital flow.
  vcm --> plate_restore --> restore --> both banks
 ```
 
-The first stage uses the xp follower and its zp copy, the second the inverting xn follower and its zn
-copy. Each unused X terminal drives a dummy 20 kOhm resistor to vcm, so no follower runs open.
+In the low-pass filter the first stage uses the xp follower and its zp copy, the second the inverting
+xn follower and its zn copy. Each unused X terminal drives a dummy 20 kOhm resistor to vcm, so no
+follower runs open. The two variants:
+
+```
+ current-mode      dxccii xu1                          dxccii xu2
+ mixer --> iin --> y          zp --> n1 ------------> y          zp --> iout --> current input (1 kOhm)
+           |        xp - R4 - vcm     |                xp - R5 - vcm
+  R1 || C1(trim)    xn - Rd1 - vcm    R2 || C2(trim)   xn - Rd2 - vcm,  zn - vcm
+  to vcm / vss      zn - vcm          to vcm / vss
+
+ band-pass         dxccii xu1                          dxccii xu2
+ --1 kOhm-- inp --> y          zp --> n1 ------------> y          zn --> out --> ADC (2 pF)
+                    xp - R4 - vcm     |                xn - Rs - C5(trim, two banks) - vss
+                    xn - Rd1 - vcm    R2 - vcm         xp - Rd2 - vcm     R3 || C3(trim)
+                    zn - vcm                           zp - vcm           to vcm / vss
+```
+
+The current-mode filter takes its input current into R1 with C1, which stand where the low-pass
+filter's R3 and C3 stand, and gives its output as u2's zp copy, so the current gain is +1 at DC. Both
+of its conveyors run on u1's bias lines, because on u2's own the xp follower's pole falls to about
+5 MHz and the banks no longer cover the spread (doc/failures.rst). In the band-pass filter n1 carries no
+capacitor: u1 buffers the input onto n1, and Rs with C5 gives the second pole that C2 gives in the
+low-pass filter. With a capacitor on n1 as well, three poles near the centre put it at about 0.6 of
+G/C and the gain there about 2 dB low, beyond the banks' reach (doc/failures.rst). The gain at the
+centre is about C5 / 2 C3, so C5 is trimmed on the same code as C3 by two banks.
 
 | block | file | contents |
 |---|---|---|
@@ -39,6 +74,8 @@ copy. Each unused X terminal drives a dummy 20 kOhm resistor to vcm, so no follo
 | trim_bank | circuits/trim_bank.spice | 15 unit cap_mim_m3_1 in binary groups and a half unit for trimf, bottom plates switched to vss by nfets, and a leak nfet on each plate gated by restore |
 | plate_restore | circuits/plate_restore.spice | a replica of an open bank plate on vcm and a two-stage comparator that raises restore while the replica sits more than 33 to 45 mV above vss |
 | bluebiquad | circuits/bluebiquad.spice | two conveyors, bias, the plate restore, six 20 kOhm resistors, fixed MIM capacitors, two banks and estimated route loads |
+| bluebiquad_cm | circuits/bluebiquad_cm.spice | the current-mode low-pass: R1 with C1 on iin, the low-pass first stage, u2's xp follower into R5 with its zp copy as iout; both conveyors on u1's bias lines |
+| bluebiquad_bp | circuits/bluebiquad_bp.spice | the band-pass: u1 as a buffer into R2 on n1, u2's inverting follower into Rs (12 kOhm) and C5 (a fixed MIM and two banks), zn into R3 with C3; a 2.5 MOhm leak and an en-gated pfet hold C5's top plate at vcm |
 
 ## Results
 
@@ -50,7 +87,9 @@ capacitors are sized for the extracted conveyor. The table has no schematic colu
 schematic` was not run on the commit of the extracted run below. The rows beyond the specification
 (noise_target, stability_target, gain_margin_target, thd_target, the blocker, swing, psrr, supply,
 enable and code_kick rows, and the stretch rows that print drift, sources and the sampler) are the
-project's own receiver margins.
+project's own receiver margins. The rows that end in _cm and _bp belong to the current-mode and
+band-pass filters, each in its own application circuit, and f0_trimmed_fine and bank_step_fine to the
+5-bit code.
 
 <!-- results: made by doc/results.py, do not edit by hand -->
 Extracted: `signoff run signoff/bluebiquad.toml` on commit 5835de3.
@@ -253,16 +292,20 @@ extracted cell in the filter's loads.
 
 ## Ports
 
-SPICE order: `bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 vdd vss`.
+SPICE order: `bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 trimf vdd vss`, and the same for
+`bluebiquad_bp`. `bluebiquad_cm` has iin and iout in place of inp and out.
 
 | port | direction | function |
 |---|---|---|
 | inp | input | filter input, centred on vcm, 100 mV peak |
 | out | output | high impedance (R3 with C3), drives the ADC sampling capacitance |
+| iin | input | current-mode input, 5 uA peak full scale, into R1 with C1 near vcm |
+| iout | output | current-mode output, a Z copy, into a node held within vcm +- 200 mV |
 | vcm | input | mid-rail reference from a low-impedance source; the resistor currents return into it |
 | iref | input | 10 uA sunk into an nfet diode that stays on while en is low |
 | en | input | high enables; low leaves every bias line at a trickle of about 1/800 of its current, so the output stays near vcm, and draws under 1 uA |
-| trim3..trim0 | input | code 0 to 15 for both banks; a higher code adds capacitance and lowers f0 |
+| trim3..trim0 | input | code 0 to 15 for every bank; a higher code adds capacitance and lowers f0 |
+| trimf | input | fine bit, half a unit below trim0 in every bank; low for the 4-bit code |
 | vdd, vss | supply | 1.71 to 1.89 V, and ground |
 
 ## Benches
@@ -287,6 +330,21 @@ SPICE order: `bluebiquad inp out vcm iref en trim3 trim2 trim1 trim0 vdd vss`.
 | drift | benches/trim.sp, benches/drift.sp, benches/run.py drift | drift_f0_mhz at -20, 27 and 85 C and at 1.71 and 1.89 V with the code that the production search finds at 27 C and 1.80 V, and drift_pct, the largest distance from 1 MHz |
 | sources | benches/sources.sp, benches/run.py sources | vcm_100_pct, vcm_1k_pct, iref_8_pct and iref_12_pct, the f0 shift with vcm through 100 Ohm or 1 kOhm and with iref at 8 or 12 uA |
 | sampling | benches/sampling.sp, benches/run.py sampling | with a 2 pF sampler reset to vcm at 16 MS/s in place of the ADC load, at tt: sampled_tone_error_db at 100 kHz and sampled_f0_shift_pct from the phase of six tones from 0.7 to 1.7 MHz, both against the plain load, and sampled_dc_gain_db from a 50 mV input step |
+| trim_cm | benches/trim_cm.sp, benches/source_cm.sp, benches/cm.py trim | the current-mode filter's f0_cm_mhz and atten_10m_cm_db at the code of the production search, and source_2p_cm_pct, the f0 shift with 2 pF across the source in place of 0.5 pF |
+| ac_cm | benches/ac_cm.sp | dc_gain_cm_db, Iout/Iin at 100 Hz, and idd_cm_ua from an operating point |
+| tones_cm | benches/thd_cm.sp, benches/blocker_cm.sp, benches/cm.py tones | thd_cm_pct at 5 uA peak, 100 kHz, and gain_cm_db of a 2.5 uA tone beside a 2.5 uA 10 MHz blocker |
+| noise_cm | benches/noise_cm.sp, benches/cm.py noise | iout_noise_cm_na, the output current noise from 10 kHz to 2 MHz without the 1 kOhm load's own, with the largest contributors |
+| stability_cm | benches/stability_cm.sp, benches/cm.py margins | pm_cm_deg and gm_cm_db of both xp follower loops |
+| model_cm | benches/conveyor.sp, benches/passives_cm.sp, benches/trim_cm.sp, benches/model_cm.py, model/bluebiquad_cm.sv | f0_error_cm_pct of the current-mode model at codes 0, 8 and 15 |
+| trim_bp | benches/trim_bp.sp, benches/bp.py trim | the band-pass's f0_mhz_bp (centre) at the code of the production search, centre_gain_db_bp, and rejection_10k_db_bp and rejection_10m_db_bp below the peak |
+| thd_bp | benches/thd_bp.sp, benches/bp.py thd | thd_pct_bp at 1 MHz, 100 mV peak |
+| noise_bp | benches/noise_bp.sp, benches/bp.py noise | vout_uvrms_bp from 10 kHz to 2 MHz with the largest contributors |
+| offset_bp | benches/offset_bp.sp | vout_mv_bp after enable, 30 fixed-seed samples at tt |
+| enable_bp | benches/enable_bp.sp | enable_high_mv_bp, enable_low_mv_bp and enable_settle_us_bp, as the enable bench, and idd_bp_ua |
+| code_change_bp | benches/code_change_bp.sp | code_kick_mv_bp of the first code change after a supply ramp |
+| stability_bp | benches/stability_bp.sp, benches/bp.py margins | pm_deg_bp and gm_db_bp of every follower loop at code 0, and of u2's xn loop at code 15 too (the smallest and largest C5) |
+| cell_bp | benches/cell_bp.sp | cx_ff_bp, the capacitance of u2's X with Rs in place |
+| model_bp | benches/conveyor.sp, benches/passives_bp.sp, benches/trim_bp.sp, benches/model_bp.py, model/bluebiquad_bp.sv | f0_error_pct_bp of the band-pass model's centre at codes 0, 8 and 15 |
 
 Every bench sits in the filter's application circuit (benches/fixture.spice): the mixer model behind
 1 kOhm, the 2 pF ADC load, vcm behind 10 Ohm, iref from a pfet mirror and digital pins through 1 kOhm.
@@ -312,6 +370,24 @@ on 1 MHz to the point where code 0 does, and prints the code range that each cod
 largest error on the way (half_step_pct). With the followers made ideal (unit gain, no pole, no rx) it
 reads f0 several percent above the transistors, which the trim table above shows (ideal_followers_f0_mhz).
 
+The bank carries the fine bit with its own weight, C(k, f) = C0 + k (C15 - C0) / 15 + f Cf, where Cf is
+measured at code 0 with trimf high. The model runs the 5-bit search (the code times two, plus trimf)
+over the same spread and prints its largest error, half_step_fine_pct, and the range that each of the
+32 codes covers.
+
+Each variant has its own model on the same conveyor parameters and passives. model/bluebiquad_cm.sv
+takes the input current into R1 with C1 (the source's resistance and capacitance across it), then the
+low-pass filter's first stage into n1 and u2's xp follower into R5, whose zp copy drives the 1 kOhm
+load. Both stages use u1's measured conveyor, because both conveyors run on u1's bias lines in the same
+loads. model/bluebiquad_bp.sv has u1 buffer the input onto n1 and u2's inverting follower drive Rs in
+series with C5, with the follower's output impedance rising as s Lx above its loop's crossover:
+
+    I_z / V_y = beta alpha(s) / (rx + s Lx + Z_L(s)),   Z_L = (Rs + 1 / s C5(k)) || C_x
+
+Lx comes from the x-port run of benches/conveyor.sp at 1 MHz, Rs is 0.6 R from its four resistors, and
+C5(k) from benches/passives_bp.sp. Its centre is where the phase has moved 90 degrees from that of the
+rising slope below the band.
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on the design machines, and ngspice with
@@ -336,9 +412,9 @@ doc/design_review.rst. `make gds` builds the layout alone.
 ## Open items
 
 signoff/pending lists what is not met, with reasons, and the parts of the plan that are not built yet
-(the fine trim bit, the current-mode and band-pass variants, and the drawing of every block and of the
-whole channel). bank_step is measured by the model and missed at every corner: with one shared 4-bit
-linear code the half step near code 0 stays above 2%, which three recorded attempts in
-doc/design_review.rst confirm. The supply rejection row is missed too; its attempts are in
-doc/failures.rst. doc/failures.rst records
-the failures met on the way and doc/design_review.rst the review findings with their status.
+(the drawing of every block and of the whole channel). bank_step is measured by the model and missed
+at every corner: with one shared 4-bit linear code the half step near code 0 stays above 2%, which
+three recorded attempts in doc/design_review.rst confirm. The fine bit's 5-bit code meets 2%
+(bank_step_fine). The supply rejection row and the band-pass's distortion at 1 MHz (thd_bp) are
+missed too, with their attempts in doc/failures.rst. doc/failures.rst records the failures met on the
+way and doc/design_review.rst the review findings with their status.

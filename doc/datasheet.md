@@ -206,6 +206,71 @@ back at vss. The first code change after power-up therefore kicks the output no 
 (start-up table), and no power-up sequence is needed. The same happens whenever vcm moves the open
 plates by more than that threshold.
 
+## Current-mode filter
+
+bluebiquad_cm is the current-mode low-pass filter for a mixer with a current output. The input
+current develops V(iin) across R1 with C1, u1 forms the first lossy integrator into n1 as in the
+low-pass filter, and u2's xp follower drives R5 while its zp copy gives the output current:
+
+    Iout/Iin = G^2 / ((sC1 + G)(sC2 + G)),   +1 at DC
+
+C1 is a fixed MIM with the same 5-bit bank. It takes the place of the low-pass filter's C3 without the
+ADC's 2 pF, less the source's 0.5 pF. Both conveyors run on u1's bias lines, since on u2's own the xp
+follower's pole sits near 5 MHz and the banks would no longer cover the spread. u2's unused inverting
+follower drives its dummy resistor and its zn copy returns to vcm.
+
+| pin | direction | function |
+|---|---|---|
+| iin | input | current input, 5 uA peak full scale, into a node held near vcm by R1 with C1 |
+| iout | output | current output, a Z copy of high impedance, into a node held within vcm +- 200 mV |
+| vcm, iref, en, trim3..trim0, trimf, vdd, vss | | as the low-pass filter |
+
+SPICE order: `bluebiquad_cm iin iout vcm iref en trim3 trim2 trim1 trim0 trimf vdd vss`.
+
+The benches drive iin from a current source with 1 MOhm and 0.5 pF across it, a mixer's cascoded
+output, and load iout with 1 kOhm to vcm, a current-input stage. The source's capacitance adds to C1,
+so it moves f0 at a given code (the table gives the shift for 2 pF in place of 0.5 pF). The production
+search trims a fixed source capacitance out with the rest of the spread, as long as the bank still
+reaches 1.04 MHz at code 0 at ss_hot. The banks were sized with 0.5 pF, with a few percent of reach to
+spare there, so the source's capacitance must not exceed about 0.5 pF. The noise row leaves out the
+1 kOhm load's own thermal noise, which belongs to the next stage.
+
+<!-- results current-mode: made by doc/results.py, do not edit by hand -->
+<!-- end of results current-mode -->
+
+![current-mode response at codes 0, 8 and 15](response_cm.png)
+
+## Band-pass filter
+
+bluebiquad_bp is the band-pass filter for a second channel, with the pins of the low-pass filter.
+u1 buffers the input onto n1, which carries R2 and no capacitor, and u2's inverting follower drives
+C5 through a series resistor Rs. C5's current, copied by zn into R3 with C3, gives
+
+    Vout/Vin = -Y5 / (sC3 + G),   Y5 = sC5 / (1 + s Rs C5)
+
+which is the dissertation's band-pass with the second pole set by Rs and C5 in place of C2. Rs is
+12 kOhm, four 20 kOhm resistors as (20k + 20k || 20k) || 20k. It keeps the follower's load resistive
+above the centre, so that its loop keeps its phase margin with C5 of 9 to 19 pF. C5 is a fixed MIM
+with two banks on the same code as C3's bank, so that C5 tracks C3 and the gain at the centre, about
+C5 / 2 C3, stays near 0 dB at every code. The centre is where the phase has moved 90 degrees from
+its low-frequency value. Below the band the output has no DC path from the input, so the mixer's
+offset and flicker noise are removed.
+
+X has no DC path through C5, so a 2.5 MOhm res_high_po leak holds C5's top plate at vcm. While en is
+low, a pfet gated by en holds it there more firmly, because the disabled follower still sinks a small
+current that would pull X and C5 about 0.3 V low through the leak, and C5's recharge at enable would
+then land on out. C5's open plates are held by the plate restore like the banks'.
+
+<!-- results band-pass: made by doc/results.py, do not edit by hand -->
+<!-- end of results band-pass -->
+
+![band-pass response at codes 0, 8 and 15](response_bp.png)
+
+The distortion at the centre is above 1% at every corner. There the inverting follower carries the
+whole of C5's current, about 6 uA peak for 100 mV from its 10 uA source, with a loop gain of about 6
+at 1 MHz. Three changes of the filter around the conveyor did not bring it under 1%
+(doc/failures.rst), and a fix needs more output current or more loop gain at 1 MHz in the conveyor.
+
 ## Layout
 
 ![dxccii layout](dxccii_layout.png)
