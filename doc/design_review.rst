@@ -17,7 +17,10 @@ Figures named "margins run" come from ``signoff run signoff/bluebiquad.toml`` in
 clone of commit 5835de3, at the four corners tt, ss_cold, ss_hot and ff_cold, with the redrawn conveyor
 extracted in both positions and bias, banks and plate restore as schematics. Figures named "review run"
 come from the scratch benches of the margins review on commit abed823, whose circuits and benches are
-those of 5835de3. Figures named ``make crossings``
+those of 5835de3. Figures named "variants run" come from ``signoff run signoff/bluebiquad.toml`` in
+``.ci/run`` on a clean clone of commit a3d1b0c, which added the fine bit and the current-mode and
+band-pass filters; commit 6eac9d8 changed only the models' bank function and a test, and its CI run
+reads the same transistor figures. Figures named ``make crossings``
 come from that target on commit 1b29e40. Figures of the earlier circuits keep the commits named in
 their rows and in doc/failures.rst.
 
@@ -155,7 +158,8 @@ their rows and in doc/failures.rst.
        and refuses the lock's written ones, so the row stays in signoff/pending with a reason that
        starts with 'tool:'.
      - row bank_step, model bench. Margins run: 2.92% tt, 3.15% ss_cold, 2.94% ss_hot, 2.86% ff_cold,
-       each near code 0.
+       each near code 0. The fine bit (trimf, half a unit) makes a 5-bit code, and row bank_step_fine
+       reads 1.42% to 1.57% (variants run), with f0_trimmed_fine 0.995 to 1.012 MHz in transistors.
    * - L4
      - After the first rise of en the output swings by some hundreds of mV for about 2 us before it
        settles, and no figure recorded it.
@@ -237,13 +241,21 @@ their rows and in doc/failures.rst.
    * - M1
      - The band-pass variant's xn follower cannot drive C5 behind 500 Ohm.
      - high
-     - Not built yet: the band-pass variant is listed in signoff/pending.
-     - none yet
+     - Rs of 12 kOhm (four 20 kOhm resistors, 0.6 R) keeps the load resistive above the centre. u2's xn
+       loop was first broken by double injection with C5 at codes 0 and 15 at every corner: at 10 kOhm
+       it kept 63.5 degrees at ff_cold, code 0, once C5 was cut for the trim range, hence 12 kOhm. The
+       sizes were then derived together, and with C2 on n1 the three poles near the centre put it at
+       about 0.58 of G/C and its gain about 2 dB low, so n1 carries no capacitor and Rs with C5 gives
+       the second pole (doc/failures.rst).
+     - rows stability_bp and gain_margin_bp (variants run): u2's xn loop 66.9 to 72.4 degrees at code
+       0 and 73.7 to 77.5 degrees at code 15, every loop at least 66.9 degrees and 15.5 dB.
    * - M2
      - The band-pass variant's noise misses 150 uVrms at ss_hot as first planned.
      - medium
-     - Not built yet (signoff/pending).
-     - none yet
+     - Rs rolls the second stage off above the centre and u2 keeps its 10 uA sources. .noise on the
+       chosen topology lists the conveyors' output nfets first (24 to 28 uV each) and R2 (27 uV at
+       ss_hot), and the row was set at 150 uVrms after that run.
+     - row noise_bp (variants run): 101.6 uVrms at tt and 123.0 uVrms at ss_hot.
    * - M3
      - No sampling rate lets a resetting ADC sample out directly.
      - medium
@@ -259,8 +271,12 @@ their rows and in doc/failures.rst.
    * - M5
      - The band-pass variant's X has no DC path, so C5's charge lands on out at enable and code changes.
      - low
-     - Not built yet (signoff/pending).
-     - none yet
+     - A 2.5 MOhm res_high_po leak (2.1 MOhm at ff_cold) from C5's top plate to vcm, and a pfet gated by
+       en that holds the plate at vcm while en is low, since the disabled follower's residual sink
+       still pulled X and C5 0.29 V low through the leak (+198.7 mV at ss_hot without the pfet,
+       doc/failures.rst). C5's open plates are held by the plate restore like the banks'.
+     - rows enable_high_bp, enable_low_bp and code_change_bp (variants run): +19.6 to +46.4 mV, -2.1 to
+       -10.2 mV and at most 0.27 mV. Row rejection_bp: at least 33.8 dB at 10 kHz with the leak.
    * - R9
      - With the trickle bias the enable excursion at ff_cold is 3.9 mV, under 1/30 of its 150 mV limit,
        and signoff takes it for a figure printed without its prefix, so the row reads not measured and

@@ -502,7 +502,7 @@ conveyor, commit c60a9ab). Three attempts at ss_hot:
    holds C5 at vcm while en is low and is off while en is high. With the 2.5 MOhm leak kept, the
    enable_bp bench read +46.4 mV at ss_hot, +34.5 mV at tt, +19.6 mV at ss_cold and +27.5 mV at
    ff_cold, and trim_bp at ff_cold read the same centre, gain and rejection as before (signoff sim,
-   extracted conveyor, on the merge of the band-pass variant). This was kept.
+   extracted conveyor, on the tree of commit eae8772). This was kept.
 
 Variant models built against the older bank function
 ----------------------------------------------------

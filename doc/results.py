@@ -292,7 +292,7 @@ def electrical_table(run, table):
 # electrical table as (row, conditions, unit, corners)
 VARIANTS = {
     "current-mode": {
-        "trim": "trim_cm", "code": "f0", "trimmed": "f0_cm_mhz", "model": "model_cm", "error": "f0_error_cm_pct",
+        "trim": "trim_cm", "code": "f0", "quantity": "f0", "trimmed": "f0_cm_mhz", "model": "model_cm", "error": "f0_error_cm_pct",
         "rows": [
             ("f0_trimmed_cm", "f0 after trim", "code from the production search", "MHz", CORNERS),
             ("dc_gain_cm", "DC current gain", "Iout / Iin at 100 Hz", "dB", CORNERS),
@@ -309,7 +309,7 @@ VARIANTS = {
         ],
     },
     "band-pass": {
-        "trim": "trim_bp", "code": "centre", "trimmed": "f0_mhz_bp", "model": "model_bp", "error": "f0_error_pct_bp",
+        "trim": "trim_bp", "code": "centre", "quantity": "centre", "trimmed": "f0_mhz_bp", "model": "model_bp", "error": "f0_error_pct_bp",
         "rows": [
             ("f0_centre_bp", "centre after trim", "code from the production search", "MHz", CORNERS),
             ("peak_gain_bp", "gain at the centre", "trimmed", "dB", CORNERS),
@@ -357,15 +357,16 @@ def variant_tables(run, table, variant):
         typical = table.get((name, "tt"), [])
         return number(min(found_values)), number(typical[0]) if len(typical) == 1 else "", number(max(found_values))
 
-    rows = [(f"f0 before trim, code {code}", "", *before(code), "MHz") for code in (0, 8, 15)]
+    quantity = setting["quantity"]
+    rows = [(f"{quantity} before trim, code {code}", "", *before(code), "MHz") for code in (0, 8, 15)]
     rows += [(label, conditions, *span(name, corners), unit) for name, label, conditions, unit, corners in setting["rows"]]
     electrical = markdown(["parameter", "conditions", "min", "typ", "max", "unit"], [list(row) for row in rows])
 
     body = [[corner, f"{codes[0]:.4f}", f"{codes[8]:.4f}", f"{codes[15]:.4f}", str(chosen), f"{f0:.4f}",
              " / ".join(f"{float(error):+.2f}" for error in errors)]
             for corner, (codes, chosen, f0, errors) in trims.items()]
-    trim = markdown(["corner", "f0 code 0 (MHz)", "f0 code 8 (MHz)", "f0 code 15 (MHz)", "code chosen",
-                     "trimmed f0 (MHz)", "model error at 0 / 8 / 15 (%)"], body)
+    trim = markdown(["corner", *(f"{quantity} code {code} (MHz)" for code in (0, 8, 15)), "code chosen",
+                     f"trimmed {quantity} (MHz)", "model error at 0 / 8 / 15 (%)"], body)
     return electrical, trim
 
 

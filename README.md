@@ -14,6 +14,13 @@ second channel.
 | band-pass | `bluebiquad_bp` | Vout/Vin = -Y5 / (sC3 + G), Y5 = sC5 / (1 + s Rs C5) | inp out vcm iref en trim3 trim2 trim1 trim0 trimf vdd vss |
 
 <!-- results filters: made by doc/results.py, do not edit by hand -->
+Over the four corners, from `signoff run signoff/bluebiquad.toml` on commit 6eac9d8:
+
+| filter | top cell | trimmed f0 or centre (MHz) | gain at DC or centre (dB) | output noise, 10 kHz to 2 MHz | THD (%) | supply current, tt (uA) |
+|---|---|---|---|---|---|---|
+| low-pass | `bluebiquad` | 0.9836 to 0.9954 | -0.213 to -0.148 | 94.9 to 109 uVrms | 0.182 to 0.251 (100 kHz, 100 mV) | 220.4 |
+| current-mode low-pass | `bluebiquad_cm` | 0.9875 to 1.014 | -0.281 to -0.231 | 5.28 to 5.36 nArms | 0.0976 to 0.526 (100 kHz, 5 uA) | 213.7 |
+| band-pass | `bluebiquad_bp` | 0.99 to 1.022 | -0.403 to 0.272 | 102 to 123 uVrms | 2.05 to 2.63 (1 MHz, 100 mV) | 220.4 |
 <!-- end of results filters -->
 
 G is 1 / 20 kOhm and every C is a node capacitor of about 8 pF with its bank. f0 = G / (2 pi C) with
@@ -92,38 +99,40 @@ band-pass filters, each in its own application circuit, and f0_trimmed_fine and 
 5-bit code.
 
 <!-- results: made by doc/results.py, do not edit by hand -->
-Extracted: `signoff run signoff/bluebiquad.toml` on commit 5835de3.
+Extracted: `signoff run signoff/bluebiquad.toml` on commit 6eac9d8.
 Each cell gives the worst value over the corners run, with its corner, and the status is that of
 the extracted run.
 
 | row | limit | unit | extracted | status |
 |---|---|---|---|---|
-| f0_trimmed | 0.96 to 1.04 | MHz | 0.9844 (ss_hot) | met |
-| f0_trimmed_2pct | 0.98 to 1.02 | MHz | 0.9844 (ss_hot) | met |
+| f0_trimmed | 0.96 to 1.04 | MHz | 0.9836 (ss_hot) | met |
+| f0_trimmed_2pct | 0.98 to 1.02 | MHz | 0.9836 (ss_hot) | met |
 | dc_gain | -0.5 to 0.5 | dB | -0.2133 (ss_hot) | met |
-| atten_10mhz | at least 35 | dB | 39.31 (ff_cold) | met |
+| atten_10mhz | at least 35 | dB | 39.32 (ff_cold) | met |
 | thd | at most 1 | % | 0.2506 (tt) | met |
 | thd_0p3 | at most 0.3 | % | 0.2506 (tt) | met |
 | thd_mismatch | at most 1 | % | 0.3759 (ff_cold) | met |
 | noise | at most 150 | uVrms | 109.4 (ss_hot) | met |
 | offset | -25 to 25 | mV | -5.359 to 10.49 | met |
 | supply_current | at most 450 | uA | 220.4 (tt) | met |
-| main_typical | -0.5 to 0.5 | dB | -0.2773 (tt) | met |
-| main | -0.5 to 0.5 | dB | -0.2935 (ss_hot) | met |
+| main_typical | -0.5 to 0.5 | dB | -0.2774 (tt) | met |
+| main | -0.5 to 0.5 | dB | -0.2937 (ss_hot) | met |
 | stability | at least 60 | deg | 68.66 (ss_cold) | met |
-| model_f0 | -3 to 3 | % | 0.7129 (ff_cold) | met |
-| bank_step | at most 2 | % | 3.149 (ss_cold) | missed at tt, ss_cold, ss_hot, ff_cold |
-| code_kick | -5 to 5 | mV | 0.263 (ss_hot) | met |
-| code_change_settled | -1 to 1 | mV | 0.3153 (ff_cold) | met |
+| model_f0 | -3 to 3 | % | 0.7138 (ff_cold) | met |
+| bank_step | at most 2 | % | 3.144 (ss_cold) | missed at tt, ss_cold, ss_hot, ff_cold |
+| f0_trimmed_fine | 0.98 to 1.02 | MHz | 1.012 (ss_cold) | met |
+| bank_step_fine | at most 2 | % | 1.573 (ss_cold) | met |
+| code_kick | -5 to 5 | mV | 0.2644 (ss_hot) | met |
+| code_change_settled | -1 to 1 | mV | 0.2933 (ss_hot) | met |
 | supply_off | at most 1 | uA | 0.6396 (ss_hot) | met |
 | supply_current_target | at most 250 | uA | 220.4 (tt) | met |
 | x_node_cap | at most 150 | fF | 137.3 (ss_cold) | met |
 | dda_linearity | at most 1 | mV | 0.3137 (ss_hot) | met |
-| enable_time | at most 5 | us | 2.875 (ss_hot) | met |
-| enable_high | at most 150 | mV | 8.725 (ss_cold) | met |
+| enable_time | at most 5 | us | 2.874 (ss_hot) | met |
+| enable_high | at most 150 | mV | 8.721 (ss_cold) | met |
 | enable_low | at least -150 | mV | -13.04 (ss_hot) | met |
 | gain_margin | at least 10 | dB | 14.15 (ss_cold) | met |
-| blocker_small | -0.5 to 0.5 | dB | -0.3226 (ss_hot) | met |
+| blocker_small | -0.5 to 0.5 | dB | -0.3227 (ss_hot) | met |
 | blocker_150 | at most 0.5 | dB | 0.2539 (ss_cold) | met |
 | swing_150 | at most 1 | % | 0.7386 (ff_cold) | met |
 | swing_200 | at most 1 | % | 4.289 (ff_cold) | missed at tt, ss_cold, ss_hot, ff_cold (stretch) |
@@ -132,59 +141,115 @@ the extracted run.
 | stability_target | at least 65 | deg | 68.66 (ss_cold) | met |
 | gain_margin_target | at least 12 | dB | 14.15 (ss_cold) | met |
 | thd_target | at most 0.3 | % | 0.2506 (tt) | met |
-| drift_window | at most 4 | % | 7.702 (tt) | missed at tt, ss_cold, ss_hot, ff_cold (stretch) |
-| sources_vcm_100 | -4 to 4 | % | 0.1927 (ff_cold) | met |
+| drift_window | at most 4 | % | 7.769 (tt) | missed at tt, ss_cold, ss_hot, ff_cold (stretch) |
+| sources_vcm_100 | -4 to 4 | % | 0.1928 (ff_cold) | met |
 | sources_vcm_1k | -4 to 4 | % | 2.12 (ff_cold) | met |
-| sources_iref_8 | -4 to 4 | % | -5.478 (ss_hot) | missed at tt, ss_hot (stretch) |
-| sources_iref_12 | -4 to 4 | % | 3.928 (ss_hot) | met |
+| sources_iref_8 | -4 to 4 | % | -5.474 (ss_hot) | missed at tt, ss_hot (stretch) |
+| sources_iref_12 | -4 to 4 | % | 3.926 (ss_hot) | met |
 | sampled_dc_gain | -0.5 to 0.5 | dB | -4.712 (tt) | missed at tt (stretch) |
-| sampled_f0 | -4 to 4 | % | 28.87 (tt) | missed at tt (stretch) |
+| sampled_f0 | -4 to 4 | % | 28.88 (tt) | missed at tt (stretch) |
+| f0_trimmed_cm | 0.96 to 1.04 | MHz | 1.014 (ff_cold) | met |
+| atten_10mhz_cm | at least 35 | dB | 40.1 (ff_cold) | met |
+| source_cap_cm | -4 to 4 | % | -9.646 (ss_hot) | missed at tt, ss_cold, ss_hot, ff_cold (stretch) |
+| dc_gain_cm | -0.5 to 0.5 | dB | -0.2806 (ss_hot) | met |
+| supply_current_cm | at most 250 | uA | 213.7 (tt) | met |
+| thd_cm | at most 1 | % | 0.5258 (ss_hot) | met |
+| main_cm | -0.5 to 0.5 | dB | -0.3334 (ss_hot) | met |
+| noise_cm | at most 7.5 | nArms | 5.359 (tt) | met |
+| stability_cm | at least 65 | deg | 74.34 (ff_cold) | met |
+| gain_margin_cm | at least 12 | dB | 15.68 (ss_cold) | met |
+| model_f0_cm | -3 to 3 | % | 0.3492 (ss_hot) | met |
+| f0_centre_bp | 0.96 to 1.04 | MHz | 1.022 (tt) | met |
+| peak_gain_bp | -0.5 to 0.5 | dB | -0.4028 (ff_cold) | met |
+| rejection_bp | at least 30 | dB | 33.83 (ss_cold) | met |
+| rejection_10mhz_bp | at least 13 | dB | 16.37 (ss_cold) | met |
+| thd_bp | at most 1 | % | 2.628 (ff_cold) | missed at tt, ss_cold, ss_hot, ff_cold |
+| noise_bp | at most 150 | uVrms | 123 (ss_hot) | met |
+| offset_bp | -25 to 25 | mV | -3.999 to 3.743 | met |
+| enable_bp | at most 5 | us | 2.903 (ss_cold) | met |
+| enable_high_bp | at most 150 | mV | 46.44 (ss_hot) | met |
+| enable_low_bp | at least -150 | mV | -10.16 (ff_cold) | met |
+| supply_current_bp | at most 250 | uA | 220.4 (tt) | met |
+| code_change_bp | -5 to 5 | mV | 0.2676 (ff_cold) | met |
+| stability_bp | at least 65 | deg | 66.92 (ff_cold) | met |
+| gain_margin_bp | at least 12 | dB | 15.53 (ss_cold) | met |
+| x_node_cap_bp | at most 150 | fF | 148.3 (ss_cold) | met |
+| model_f0_bp | -3 to 3 | % | 0.9614 (ss_hot) | met |
 
 The extracted run at each corner:
 
 | row | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| f0_trimmed (MHz) | 0.9853 | 0.9863 | 0.9844 | 0.9959 |
-| f0_trimmed_2pct (MHz) | 0.9853 | 0.9863 | 0.9844 | 0.9959 |
+| f0_trimmed (MHz) | 0.9845 | 0.9855 | 0.9836 | 0.9954 |
+| f0_trimmed_2pct (MHz) | 0.9845 | 0.9855 | 0.9836 | 0.9954 |
 | dc_gain (dB) | -0.2 | -0.1476 | -0.2133 | -0.2053 |
-| atten_10mhz (dB) | 40.27 | 39.68 | 41.34 | 39.31 |
-| thd (%) | 0.2506 | 0.2048 | 0.1823 | 0.2446 |
-| thd_0p3 (%) | 0.2506 | 0.2048 | 0.1823 | 0.2446 |
-| thd_mismatch (%) | 0.3544 | 0.3143 | 0.2721 | 0.3759 |
-| noise (uVrms) | 94.88 |  | 109.4 |  |
+| atten_10mhz (dB) | 40.28 | 39.7 | 41.36 | 39.32 |
+| thd (%) | 0.2506 | 0.2048 | 0.1822 | 0.2446 |
+| thd_0p3 (%) | 0.2506 | 0.2048 | 0.1822 | 0.2446 |
+| thd_mismatch (%) | 0.3544 | 0.3142 | 0.272 | 0.3759 |
+| noise (uVrms) | 94.85 |  | 109.4 |  |
 | offset (mV) | -5.359 to 10.49 |  |  |  |
 | supply_current (uA) | 220.4 |  |  |  |
-| main_typical (dB) | -0.2773 |  |  |  |
-| main (dB) | -0.2773 | -0.2508 | -0.2935 | -0.2777 |
+| main_typical (dB) | -0.2774 |  |  |  |
+| main (dB) | -0.2774 | -0.251 | -0.2937 | -0.2777 |
 | stability (deg) | 73.06 | 68.66 | 74.02 | 71.23 |
-| model_f0 (%) | 0.6301 | 0.5466 | 0.5842 | 0.7129 |
-| bank_step (%) | 2.923 | 3.149 | 2.937 | 2.857 |
-| code_kick (mV) | 0.2586 | 0.241 | 0.263 | 0.2475 |
-| code_change_settled (mV) | 0.2931 | 0.2863 | 0.2916 | 0.3153 |
-| supply_off (uA) | 0.5737 | 0.496 | 0.6396 | 0.5408 |
+| model_f0 (%) | 0.6353 | 0.5463 | 0.5857 | 0.7138 |
+| bank_step (%) | 2.919 | 3.144 | 2.933 | 2.853 |
+| f0_trimmed_fine (MHz) | 1.006 | 1.012 | 1.012 | 0.9954 |
+| bank_step_fine (%) | 1.437 | 1.573 | 1.461 | 1.419 |
+| code_kick (mV) | 0.2627 | 0.2342 | 0.2644 | 0.2396 |
+| code_change_settled (mV) | 0.293 | 0.2718 | 0.2933 | 0.2914 |
+| supply_off (uA) | 0.5737 | 0.4959 | 0.6396 | 0.5408 |
 | supply_current_target (uA) | 220.4 |  |  |  |
 | x_node_cap (fF) | 129.8 | 137.3 | 132 | 128.7 |
 | dda_linearity (mV) | 0.2712 | 0.2537 | 0.3137 | 0.2106 |
-| enable_time (us) | 2.604 | 2.596 | 2.875 | 2.377 |
-| enable_high (mV) | 5.083 | 8.725 | 6.543 | 3.892 |
-| enable_low (mV) | -8.85 | -8.226 | -13.04 | -9.545 |
+| enable_time (us) | 2.604 | 2.597 | 2.874 | 2.377 |
+| enable_high (mV) | 5.082 | 8.721 | 6.542 | 3.891 |
+| enable_low (mV) | -8.85 | -8.226 | -13.04 | -9.541 |
 | gain_margin (dB) | 16.54 | 14.15 | 16.31 | 17.07 |
-| blocker_small (dB) | -0.281 | -0.3089 | -0.3226 | -0.2518 |
+| blocker_small (dB) | -0.2811 | -0.309 | -0.3227 | -0.2519 |
 | blocker_150 (dB) | 0.04322 | 0.2539 | 0.1486 | -0.1265 |
-| swing_150 (%) | 0.5556 | 0.7169 | 0.5445 | 0.7386 |
+| swing_150 (%) | 0.5556 | 0.7168 | 0.5445 | 0.7386 |
 | swing_200 (%) | 1.65 | 2.367 | 1.395 | 4.289 |
 | psrr (dB) | -38 | -32.54 | -34.9 | -39.44 |
-| noise_target (uVrms) | 94.88 |  | 109.4 |  |
+| noise_target (uVrms) | 94.85 |  | 109.4 |  |
 | stability_target (deg) | 73.06 | 68.66 | 74.02 | 71.23 |
 | gain_margin_target (dB) | 16.54 | 14.15 | 16.31 | 17.07 |
-| thd_target (%) | 0.2506 | 0.2048 | 0.1823 | 0.2446 |
-| drift_window (%) | 7.702 | 6.839 | 6.839 | 6.375 |
-| sources_vcm_100 (%) | 0.1499 | 0.1554 | 0.1206 | 0.1927 |
-| sources_vcm_1k (%) | 1.659 | 1.721 | 1.252 | 2.12 |
-| sources_iref_8 (%) | -4.568 | -3.843 | -5.478 | -3.948 |
-| sources_iref_12 (%) | 3.178 | 2.498 | 3.928 | 2.699 |
+| thd_target (%) | 0.2506 | 0.2048 | 0.1822 | 0.2446 |
+| drift_window (%) | 7.769 | 6.917 | 6.917 | 6.308 |
+| sources_vcm_100 (%) | 0.1519 | 0.1558 | 0.116 | 0.1928 |
+| sources_vcm_1k (%) | 1.66 | 1.722 | 1.258 | 2.12 |
+| sources_iref_8 (%) | -4.565 | -3.841 | -5.474 | -3.946 |
+| sources_iref_12 (%) | 3.176 | 2.497 | 3.926 | 2.697 |
 | sampled_dc_gain (dB) | -4.712 |  |  |  |
-| sampled_f0 (%) | 28.87 |  |  |  |
+| sampled_f0 (%) | 28.88 |  |  |  |
+| f0_trimmed_cm (MHz) | 0.998 | 0.9926 | 0.9875 | 1.014 |
+| atten_10mhz_cm (dB) | 41.15 | 41.14 | 42.75 | 40.1 |
+| source_cap_cm (%) | -8.418 | -9.177 | -9.646 | -7.267 |
+| dc_gain_cm (dB) | -0.2657 | -0.2307 | -0.2806 | -0.252 |
+| supply_current_cm (uA) | 213.7 |  |  |  |
+| thd_cm (%) | 0.1784 | 0.09756 | 0.5258 | 0.1471 |
+| main_cm (dB) | -0.3293 | -0.2995 | -0.3334 | -0.3178 |
+| noise_cm (nArms) | 5.359 |  | 5.283 |  |
+| stability_cm (deg) | 76.64 | 75.47 | 79.48 | 74.34 |
+| gain_margin_cm (dB) | 17.87 | 15.68 | 18 | 17.95 |
+| model_f0_cm (%) | 0.3166 | 0.3293 | 0.3492 | 0.3203 |
+| f0_centre_bp (MHz) | 1.022 | 0.99 | 1.004 | 0.9949 |
+| peak_gain_bp (dB) | -0.08556 | 0.09995 | 0.2723 | -0.4028 |
+| rejection_bp (dB) | 34.53 | 33.83 | 34.43 | 34.17 |
+| rejection_10mhz_bp (dB) | 17.78 | 16.37 | 20.24 | 16.4 |
+| thd_bp (%) | 2.338 | 2.164 | 2.054 | 2.628 |
+| noise_bp (uVrms) | 101.6 |  | 123 |  |
+| offset_bp (mV) | -3.999 to 3.743 |  |  |  |
+| enable_bp (us) | 2.324 | 2.903 | 2.693 | 2.325 |
+| enable_high_bp (mV) | 34.5 | 19.65 | 46.44 | 27.5 |
+| enable_low_bp (mV) | -5.596 | -2.094 | -5.171 | -10.16 |
+| supply_current_bp (uA) | 220.4 |  |  |  |
+| code_change_bp (mV) | 0.2562 | 0.2501 | 0.2638 | 0.2676 |
+| stability_bp (deg) | 70.03 | 72.41 | 71.75 | 66.92 |
+| gain_margin_bp (dB) | 17.69 | 15.53 | 17.87 | 17.73 |
+| x_node_cap_bp (fF) | 139.1 | 148.3 | 143 | 136.4 |
+| model_f0_bp (%) | 0.8532 | 0.9369 | 0.9614 | 0.7826 |
 
 Phase and gain margin of each follower loop, broken at its sense port (degrees / dB):
 
@@ -197,66 +262,103 @@ Phase and gain margin of each follower loop, broken at its sense port (degrees /
 
 Trim at each corner, from the trim and model benches of the extracted run:
 
-| corner | f0 code 0 (MHz) | f0 code 8 (MHz) | f0 code 15 (MHz) | code chosen (model's) | trimmed f0 (MHz) | model error at 0 / 8 / 15 (%) | model f0 code 8, ideal followers (MHz) | half step (%) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.3258 | 0.9073 | 0.7117 | 6 (6) | 0.9853 | +0.63 / +0.41 / +0.33 | 1.0642 | 2.92 |
-| ss_cold | 1.1739 | 0.7780 | 0.6010 | 3 (3) | 0.9863 | +0.55 / +0.39 / +0.35 | 0.8702 | 3.15 |
-| ss_hot | 1.0431 | 0.7054 | 0.5503 | 1 (1) | 0.9844 | +0.58 / +0.40 / +0.35 | 0.8257 | 2.94 |
-| ff_cold | 1.7013 | 1.1842 | 0.9365 | 13 (13) | 0.9959 | +0.71 / +0.45 / +0.34 | 1.4069 | 2.86 |
+| corner | f0 code 0 (MHz) | f0 code 8 (MHz) | f0 code 15 (MHz) | code chosen (model's) | trimmed f0 (MHz) | 5-bit code | 5-bit trimmed f0 (MHz) | model error at 0 / 8 / 15 (%) | model f0 code 8, ideal followers (MHz) | half step, 4-bit / 5-bit (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.3245 | 0.9067 | 0.7114 | 6 (6) | 0.9845 | 11 | 1.0062 | +0.64 / +0.41 / +0.33 | 1.0634 | 2.92 / 1.44 |
+| ss_cold | 1.1728 | 0.7775 | 0.6007 | 3 (3) | 0.9855 | 5 | 1.0120 | +0.55 / +0.39 / +0.35 | 0.8696 | 3.14 / 1.57 |
+| ss_hot | 1.0421 | 0.7049 | 0.5500 | 1 (1) | 0.9836 | 1 | 1.0117 | +0.59 / +0.40 / +0.35 | 0.8251 | 2.93 / 1.46 |
+| ff_cold | 1.6996 | 1.1834 | 0.9360 | 13 (13) | 0.9954 | 26 | 0.9954 | +0.71 / +0.45 / +0.34 | 1.4058 | 2.85 / 1.42 |
 
 Resistor scale, against the corner's own, that each code covers in the model's production search:
 
 | code | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0 | 1.371 to 1.417 | 1.172 to 1.212 | 1.026 to 1.061 | 1.845 to 1.905 |
-| 1 | 1.280 to 1.368 | 1.092 to 1.169 | 0.956 to 1.024 | 1.730 to 1.842 |
-| 2 | 1.202 to 1.278 | 1.022 to 1.090 | 0.895 to 0.954 | 1.624 to 1.726 |
-| 3 | 1.131 to 1.200 | 0.960 to 1.020 | 0.841 to 0.893 | 1.534 to 1.621 |
-| 4 | 1.071 to 1.129 | 0.907 to 0.958 | 0.794 to 0.839 | 1.453 to 1.531 |
-| 5 | 1.015 to 1.069 | 0.859 to 0.905 | 0.752 to 0.793 | 1.380 to 1.451 |
-| 6 | 0.964 to 1.013 | 0.814 to 0.857 | 0.713 to 0.750 | 1.312 to 1.377 |
-| 7 | 0.918 to 0.962 | 0.775 to 0.813 | 0.679 to 0.712 | 1.252 to 1.310 |
-| 8 | 0.877 to 0.917 | 0.741 to 0.773 | 0.649 to 0.677 | 1.197 to 1.250 |
-| 9 | 0.841 to 0.875 | 0.708 to 0.739 | 0.620 to 0.647 | 1.147 to 1.195 |
-| 10 | 0.806 to 0.839 | 0.677 to 0.706 | 0.594 to 0.619 | 1.101 to 1.145 |
-| 11 | 0.774 to 0.804 | 0.650 to 0.676 | 0.569 to 0.592 | 1.058 to 1.099 |
-| 12 | 0.744 to 0.772 | 0.625 to 0.648 | 0.548 to 0.568 | 1.019 to 1.056 |
-| 13 | 0.717 to 0.743 | 0.601 to 0.624 | 0.527 to 0.547 | 0.983 to 1.017 |
-| 14 | 0.691 to 0.716 | 0.580 to 0.600 | 0.508 to 0.526 | 0.948 to 0.981 |
-| 15 | 0.679 to 0.690 | 0.569 to 0.579 | 0.499 to 0.507 | 0.931 to 0.947 |
+| 0 | 1.369 to 1.415 | 1.170 to 1.211 | 1.024 to 1.060 | 1.843 to 1.903 |
+| 1 | 1.279 to 1.367 | 1.091 to 1.168 | 0.955 to 1.022 | 1.728 to 1.839 |
+| 2 | 1.201 to 1.276 | 1.021 to 1.089 | 0.894 to 0.953 | 1.623 to 1.724 |
+| 3 | 1.130 to 1.199 | 0.959 to 1.019 | 0.840 to 0.892 | 1.532 to 1.620 |
+| 4 | 1.069 to 1.128 | 0.906 to 0.957 | 0.794 to 0.838 | 1.452 to 1.529 |
+| 5 | 1.014 to 1.067 | 0.858 to 0.904 | 0.751 to 0.792 | 1.378 to 1.449 |
+| 6 | 0.963 to 1.012 | 0.814 to 0.856 | 0.713 to 0.750 | 1.311 to 1.376 |
+| 7 | 0.918 to 0.961 | 0.774 to 0.812 | 0.678 to 0.711 | 1.251 to 1.308 |
+| 8 | 0.876 to 0.916 | 0.740 to 0.773 | 0.648 to 0.677 | 1.196 to 1.249 |
+| 9 | 0.840 to 0.875 | 0.707 to 0.739 | 0.619 to 0.647 | 1.146 to 1.194 |
+| 10 | 0.805 to 0.839 | 0.677 to 0.706 | 0.593 to 0.618 | 1.100 to 1.144 |
+| 11 | 0.773 to 0.804 | 0.649 to 0.676 | 0.569 to 0.592 | 1.057 to 1.098 |
+| 12 | 0.744 to 0.772 | 0.625 to 0.648 | 0.548 to 0.568 | 1.018 to 1.055 |
+| 13 | 0.717 to 0.742 | 0.601 to 0.624 | 0.526 to 0.547 | 0.982 to 1.016 |
+| 14 | 0.691 to 0.716 | 0.580 to 0.600 | 0.508 to 0.525 | 0.948 to 0.981 |
+| 15 | 0.678 to 0.690 | 0.569 to 0.579 | 0.498 to 0.507 | 0.931 to 0.946 |
+
+The same with the fine bit, in the model's 5-bit search:
+
+| 5-bit code (trim, trimf) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 0 (0, 0) | 1.392 to 1.415 | 1.190 to 1.211 | 1.042 to 1.060 | 1.873 to 1.903 |
+| 1 (0, 1) | 1.344 to 1.389 | 1.148 to 1.188 | 1.005 to 1.040 | 1.810 to 1.869 |
+| 2 (1, 0) | 1.300 to 1.342 | 1.108 to 1.146 | 0.970 to 1.003 | 1.752 to 1.807 |
+| 3 (1, 1) | 1.258 to 1.298 | 1.071 to 1.106 | 0.937 to 0.968 | 1.700 to 1.749 |
+| 4 (2, 0) | 1.219 to 1.256 | 1.037 to 1.069 | 0.908 to 0.935 | 1.646 to 1.697 |
+| 5 (2, 1) | 1.181 to 1.217 | 1.004 to 1.035 | 0.879 to 0.906 | 1.599 to 1.643 |
+| 6 (3, 0) | 1.147 to 1.179 | 0.974 to 1.002 | 0.853 to 0.877 | 1.554 to 1.597 |
+| 7 (3, 1) | 1.114 to 1.145 | 0.945 to 0.972 | 0.827 to 0.851 | 1.510 to 1.551 |
+| 8 (4, 0) | 1.083 to 1.112 | 0.918 to 0.943 | 0.804 to 0.826 | 1.470 to 1.508 |
+| 9 (4, 1) | 1.054 to 1.081 | 0.893 to 0.917 | 0.782 to 0.803 | 1.431 to 1.468 |
+| 10 (5, 0) | 1.027 to 1.052 | 0.869 to 0.891 | 0.761 to 0.780 | 1.396 to 1.429 |
+| 11 (5, 1) | 1.001 to 1.025 | 0.847 to 0.868 | 0.741 to 0.760 | 1.361 to 1.393 |
+| 12 (6, 0) | 0.975 to 0.999 | 0.824 to 0.845 | 0.722 to 0.740 | 1.327 to 1.359 |
+| 13 (6, 1) | 0.952 to 0.974 | 0.804 to 0.823 | 0.705 to 0.721 | 1.297 to 1.325 |
+| 14 (7, 0) | 0.930 to 0.951 | 0.785 to 0.803 | 0.687 to 0.703 | 1.267 to 1.294 |
+| 15 (7, 1) | 0.908 to 0.928 | 0.766 to 0.783 | 0.671 to 0.686 | 1.238 to 1.265 |
+| 16 (8, 0) | 0.886 to 0.906 | 0.747 to 0.764 | 0.656 to 0.669 | 1.209 to 1.236 |
+| 17 (8, 1) | 0.867 to 0.884 | 0.730 to 0.746 | 0.640 to 0.654 | 1.183 to 1.207 |
+| 18 (9, 0) | 0.848 to 0.865 | 0.714 to 0.729 | 0.626 to 0.638 | 1.158 to 1.181 |
+| 19 (9, 1) | 0.831 to 0.846 | 0.699 to 0.713 | 0.612 to 0.625 | 1.134 to 1.156 |
+| 20 (10, 0) | 0.813 to 0.829 | 0.685 to 0.698 | 0.600 to 0.611 | 1.111 to 1.132 |
+| 21 (10, 1) | 0.796 to 0.811 | 0.669 to 0.683 | 0.588 to 0.599 | 1.090 to 1.110 |
+| 22 (11, 0) | 0.780 to 0.795 | 0.657 to 0.668 | 0.575 to 0.586 | 1.069 to 1.088 |
+| 23 (11, 1) | 0.765 to 0.779 | 0.643 to 0.655 | 0.564 to 0.574 | 1.048 to 1.067 |
+| 24 (12, 0) | 0.751 to 0.763 | 0.631 to 0.642 | 0.553 to 0.562 | 1.027 to 1.046 |
+| 25 (12, 1) | 0.737 to 0.749 | 0.618 to 0.630 | 0.542 to 0.552 | 1.009 to 1.025 |
+| 26 (13, 0) | 0.724 to 0.736 | 0.607 to 0.617 | 0.531 to 0.541 | 0.991 to 1.007 |
+| 27 (13, 1) | 0.710 to 0.722 | 0.595 to 0.605 | 0.521 to 0.530 | 0.974 to 0.989 |
+| 28 (14, 0) | 0.697 to 0.709 | 0.585 to 0.594 | 0.513 to 0.520 | 0.956 to 0.972 |
+| 29 (14, 1) | 0.685 to 0.696 | 0.574 to 0.584 | 0.503 to 0.512 | 0.939 to 0.955 |
+| 30 (15, 0) | 0.678 to 0.683 | 0.569 to 0.573 | 0.498 to 0.502 | 0.931 to 0.938 |
+| 31 (15, 1) | never | never | never | never |
 
 Enable and code changes, from the enable and code_change benches of the extracted run:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| excursion above, after en rises (mV) | 5.083 | 8.725 | 6.543 | 3.892 |
-| excursion below, after en rises (mV) | -8.85 | -8.226 | -13.04 | -9.545 |
-| time to within 1 mV, after en rises (us) | 2.604 | 2.596 | 2.875 | 2.377 |
-| floating msb plate before the first change (mV) | -0.4473 | -0.3972 | -0.4438 | -0.4525 |
-| kick of the first code change after power-up (mV) | 0.2586 | 0.241 | 0.263 | 0.2475 |
+| excursion above, after en rises (mV) | 5.082 | 8.721 | 6.542 | 3.891 |
+| excursion below, after en rises (mV) | -8.85 | -8.226 | -13.04 | -9.541 |
+| time to within 1 mV, after en rises (us) | 2.604 | 2.597 | 2.874 | 2.377 |
+| floating msb plate before the first change (mV) | -0.4553 | -0.403 | -0.4568 | -0.4526 |
+| kick of the first code change after power-up (mV) | 0.2627 | 0.2342 | 0.2644 | 0.2396 |
 | time to within 1 mV after it (us) | 0 | 0 | 0 | 0 |
-| kick of a later change (mV) | 0.2931 | 0.2863 | 0.2916 | 0.3153 |
+| kick of a later change (mV) | 0.293 | 0.2718 | 0.2933 | 0.2914 |
 
 Receiver margins, from the extracted run:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| output noise, 10 kHz to 2 MHz (uVrms) | 94.88 |  | 109.4 |  |
-| THD, 100 mV peak (%) | 0.2506 | 0.2048 | 0.1823 | 0.2446 |
-| THD, 150 mV peak (%) | 0.5556 | 0.7169 | 0.5445 | 0.7386 |
+| output noise, 10 kHz to 2 MHz (uVrms) | 94.85 |  | 109.4 |  |
+| THD, 100 mV peak (%) | 0.2506 | 0.2048 | 0.1822 | 0.2446 |
+| THD, 150 mV peak (%) | 0.5556 | 0.7168 | 0.5445 | 0.7386 |
 | THD, 200 mV peak (%) | 1.65 | 2.367 | 1.395 | 4.289 |
-| 10 mV tone beside a 90 mV 10 MHz blocker, gain (dB) | -0.281 | -0.3089 | -0.3226 | -0.2518 |
+| 10 mV tone beside a 90 mV 10 MHz blocker, gain (dB) | -0.2811 | -0.309 | -0.3227 | -0.2519 |
 | 50 mV tone beside a 150 mV 10 MHz blocker, loss (dB) | 0.04322 | 0.2539 | 0.1486 | -0.1265 |
 | ripple on vdd to out, 100 kHz (dB) | -41.26 | -35.37 | -39.24 | -42.96 |
 | ripple on vdd to out, 1 MHz (dB) | -38 | -32.54 | -34.9 | -39.44 |
-| supply current from 10 us after en falls (uA) | 0.5737 | 0.496 | 0.6396 | 0.5408 |
-| largest f0 error with the code found at 27 C and 1.80 V (%) | 7.702 | 6.839 | 6.839 | 6.375 |
-| f0 shift, vcm through 100 Ohm (%) | 0.1499 | 0.1554 | 0.1206 | 0.1927 |
-| f0 shift, vcm through 1 kOhm (%) | 1.659 | 1.721 | 1.252 | 2.12 |
-| f0 shift, iref 8 uA (%) | -4.568 | -3.843 | -5.478 | -3.948 |
-| f0 shift, iref 12 uA (%) | 3.178 | 2.498 | 3.928 | 2.699 |
+| supply current from 10 us after en falls (uA) | 0.5737 | 0.4959 | 0.6396 | 0.5408 |
+| largest f0 error with the code found at 27 C and 1.80 V (%) | 7.769 | 6.917 | 6.917 | 6.308 |
+| f0 shift, vcm through 100 Ohm (%) | 0.1519 | 0.1558 | 0.116 | 0.1928 |
+| f0 shift, vcm through 1 kOhm (%) | 1.66 | 1.722 | 1.258 | 2.12 |
+| f0 shift, iref 8 uA (%) | -4.565 | -3.841 | -5.474 | -3.946 |
+| f0 shift, iref 12 uA (%) | 3.176 | 2.497 | 3.926 | 2.697 |
 | DC gain with a 2 pF sampler reset at 16 MS/s (dB) | -4.712 |  |  |  |
-| f0 shift with that sampler (%) | 28.87 |  |  |  |
+| f0 shift with that sampler (%) | 28.88 |  |  |  |
 <!-- end of results -->
 
 The trim table gives the code that the production search chose at each corner and the untrimmed f0

@@ -80,90 +80,127 @@ between the blocks. Min and max are over the corners named in the
 conditions, and typ is tt.
 
 <!-- results: made by doc/results.py, do not edit by hand -->
-Over the corners tt, ss_cold, ss_hot and ff_cold, from `signoff run signoff/bluebiquad.toml` on commit 5835de3, with the conveyor extracted:
+Over the corners tt, ss_cold, ss_hot and ff_cold, from `signoff run signoff/bluebiquad.toml` on commit 6eac9d8, with the conveyor extracted:
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
-| f0 before trim, code 0 |  | 1.043 | 1.326 | 1.701 | MHz |
-| f0 before trim, code 8 |  | 0.7054 | 0.9073 | 1.184 | MHz |
-| f0 before trim, code 15 |  | 0.5503 | 0.7117 | 0.9365 | MHz |
-| f0 after trim | code from the production search | 0.9844 | 0.9853 | 0.9959 | MHz |
+| f0 before trim, code 0 |  | 1.042 | 1.325 | 1.7 | MHz |
+| f0 before trim, code 8 |  | 0.7049 | 0.9067 | 1.183 | MHz |
+| f0 before trim, code 15 |  | 0.55 | 0.7114 | 0.936 | MHz |
+| f0 after trim | code from the production search | 0.9836 | 0.9845 | 0.9954 | MHz |
 | DC gain |  | -0.2133 | -0.2 | -0.1476 | dB |
-| attenuation at 10 MHz | below the DC gain, trimmed | 39.31 | 40.27 | 41.34 | dB |
-| THD | 100 kHz, 100 mV peak, trimmed | 0.1823 | 0.2506 | 0.2506 | % |
-| THD under mismatch | as THD, 30 fixed-seed samples a corner | 0.1366 |  | 0.3759 | % |
-| output noise | 10 kHz to 2 MHz, tt and ss_hot | 94.88 | 94.88 | 109.4 | uVrms |
+| attenuation at 10 MHz | below the DC gain, trimmed | 39.32 | 40.28 | 41.36 | dB |
+| THD | 100 kHz, 100 mV peak, trimmed | 0.1822 | 0.2506 | 0.2506 | % |
+| THD under mismatch | as THD, 30 fixed-seed samples a corner | 0.1365 |  | 0.3759 | % |
+| output noise | 10 kHz to 2 MHz, tt and ss_hot | 94.85 | 94.85 | 109.4 | uVrms |
 | output offset | mean -3 and +3 sigma of 30 samples, tt | -5.359 |  | 10.49 | mV |
 | supply current | en high, tt | 220.4 | 220.4 | 220.4 | uA |
-| supply current, disabled | from 10 us after en falls | 0.496 | 0.5737 | 0.6396 | uA |
+| supply current, disabled | from 10 us after en falls | 0.4959 | 0.5737 | 0.6396 | uA |
 | phase margin | every follower loop | 68.66 |  | 83.07 | deg |
 | gain margin | every follower loop | 14.15 |  | 24.57 | dB |
-| enable time | en rising to within 1 mV | 2.377 | 2.604 | 2.875 | us |
-| tone gain with a blocker | 50 mV at 100 kHz with 50 mV at 10 MHz | -0.2935 | -0.2773 | -0.2508 | dB |
-| model f0 error | codes 0, 8 and 15 | 0.3317 |  | 0.7129 | % |
+| enable time | en rising to within 1 mV | 2.377 | 2.604 | 2.874 | us |
+| tone gain with a blocker | 50 mV at 100 kHz with 50 mV at 10 MHz | -0.2937 | -0.2774 | -0.251 | dB |
+| model f0 error | codes 0, 8 and 15 | 0.3317 |  | 0.7138 | % |
 
 Resistor scale that each code covers in the model's production search, at each corner:
 
 | code | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 0 | 1.371 to 1.417 | 1.172 to 1.212 | 1.026 to 1.061 | 1.845 to 1.905 |
-| 1 | 1.280 to 1.368 | 1.092 to 1.169 | 0.956 to 1.024 | 1.730 to 1.842 |
-| 2 | 1.202 to 1.278 | 1.022 to 1.090 | 0.895 to 0.954 | 1.624 to 1.726 |
-| 3 | 1.131 to 1.200 | 0.960 to 1.020 | 0.841 to 0.893 | 1.534 to 1.621 |
-| 4 | 1.071 to 1.129 | 0.907 to 0.958 | 0.794 to 0.839 | 1.453 to 1.531 |
-| 5 | 1.015 to 1.069 | 0.859 to 0.905 | 0.752 to 0.793 | 1.380 to 1.451 |
-| 6 | 0.964 to 1.013 | 0.814 to 0.857 | 0.713 to 0.750 | 1.312 to 1.377 |
-| 7 | 0.918 to 0.962 | 0.775 to 0.813 | 0.679 to 0.712 | 1.252 to 1.310 |
-| 8 | 0.877 to 0.917 | 0.741 to 0.773 | 0.649 to 0.677 | 1.197 to 1.250 |
-| 9 | 0.841 to 0.875 | 0.708 to 0.739 | 0.620 to 0.647 | 1.147 to 1.195 |
-| 10 | 0.806 to 0.839 | 0.677 to 0.706 | 0.594 to 0.619 | 1.101 to 1.145 |
-| 11 | 0.774 to 0.804 | 0.650 to 0.676 | 0.569 to 0.592 | 1.058 to 1.099 |
-| 12 | 0.744 to 0.772 | 0.625 to 0.648 | 0.548 to 0.568 | 1.019 to 1.056 |
-| 13 | 0.717 to 0.743 | 0.601 to 0.624 | 0.527 to 0.547 | 0.983 to 1.017 |
-| 14 | 0.691 to 0.716 | 0.580 to 0.600 | 0.508 to 0.526 | 0.948 to 0.981 |
-| 15 | 0.679 to 0.690 | 0.569 to 0.579 | 0.499 to 0.507 | 0.931 to 0.947 |
+| 0 | 1.369 to 1.415 | 1.170 to 1.211 | 1.024 to 1.060 | 1.843 to 1.903 |
+| 1 | 1.279 to 1.367 | 1.091 to 1.168 | 0.955 to 1.022 | 1.728 to 1.839 |
+| 2 | 1.201 to 1.276 | 1.021 to 1.089 | 0.894 to 0.953 | 1.623 to 1.724 |
+| 3 | 1.130 to 1.199 | 0.959 to 1.019 | 0.840 to 0.892 | 1.532 to 1.620 |
+| 4 | 1.069 to 1.128 | 0.906 to 0.957 | 0.794 to 0.838 | 1.452 to 1.529 |
+| 5 | 1.014 to 1.067 | 0.858 to 0.904 | 0.751 to 0.792 | 1.378 to 1.449 |
+| 6 | 0.963 to 1.012 | 0.814 to 0.856 | 0.713 to 0.750 | 1.311 to 1.376 |
+| 7 | 0.918 to 0.961 | 0.774 to 0.812 | 0.678 to 0.711 | 1.251 to 1.308 |
+| 8 | 0.876 to 0.916 | 0.740 to 0.773 | 0.648 to 0.677 | 1.196 to 1.249 |
+| 9 | 0.840 to 0.875 | 0.707 to 0.739 | 0.619 to 0.647 | 1.146 to 1.194 |
+| 10 | 0.805 to 0.839 | 0.677 to 0.706 | 0.593 to 0.618 | 1.100 to 1.144 |
+| 11 | 0.773 to 0.804 | 0.649 to 0.676 | 0.569 to 0.592 | 1.057 to 1.098 |
+| 12 | 0.744 to 0.772 | 0.625 to 0.648 | 0.548 to 0.568 | 1.018 to 1.055 |
+| 13 | 0.717 to 0.742 | 0.601 to 0.624 | 0.526 to 0.547 | 0.982 to 1.016 |
+| 14 | 0.691 to 0.716 | 0.580 to 0.600 | 0.508 to 0.525 | 0.948 to 0.981 |
+| 15 | 0.678 to 0.690 | 0.569 to 0.579 | 0.498 to 0.507 | 0.931 to 0.946 |
+
+Resistor scale that each 5-bit code covers with the fine bit, at each corner:
+
+| 5-bit code (trim, trimf) | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 0 (0, 0) | 1.392 to 1.415 | 1.190 to 1.211 | 1.042 to 1.060 | 1.873 to 1.903 |
+| 1 (0, 1) | 1.344 to 1.389 | 1.148 to 1.188 | 1.005 to 1.040 | 1.810 to 1.869 |
+| 2 (1, 0) | 1.300 to 1.342 | 1.108 to 1.146 | 0.970 to 1.003 | 1.752 to 1.807 |
+| 3 (1, 1) | 1.258 to 1.298 | 1.071 to 1.106 | 0.937 to 0.968 | 1.700 to 1.749 |
+| 4 (2, 0) | 1.219 to 1.256 | 1.037 to 1.069 | 0.908 to 0.935 | 1.646 to 1.697 |
+| 5 (2, 1) | 1.181 to 1.217 | 1.004 to 1.035 | 0.879 to 0.906 | 1.599 to 1.643 |
+| 6 (3, 0) | 1.147 to 1.179 | 0.974 to 1.002 | 0.853 to 0.877 | 1.554 to 1.597 |
+| 7 (3, 1) | 1.114 to 1.145 | 0.945 to 0.972 | 0.827 to 0.851 | 1.510 to 1.551 |
+| 8 (4, 0) | 1.083 to 1.112 | 0.918 to 0.943 | 0.804 to 0.826 | 1.470 to 1.508 |
+| 9 (4, 1) | 1.054 to 1.081 | 0.893 to 0.917 | 0.782 to 0.803 | 1.431 to 1.468 |
+| 10 (5, 0) | 1.027 to 1.052 | 0.869 to 0.891 | 0.761 to 0.780 | 1.396 to 1.429 |
+| 11 (5, 1) | 1.001 to 1.025 | 0.847 to 0.868 | 0.741 to 0.760 | 1.361 to 1.393 |
+| 12 (6, 0) | 0.975 to 0.999 | 0.824 to 0.845 | 0.722 to 0.740 | 1.327 to 1.359 |
+| 13 (6, 1) | 0.952 to 0.974 | 0.804 to 0.823 | 0.705 to 0.721 | 1.297 to 1.325 |
+| 14 (7, 0) | 0.930 to 0.951 | 0.785 to 0.803 | 0.687 to 0.703 | 1.267 to 1.294 |
+| 15 (7, 1) | 0.908 to 0.928 | 0.766 to 0.783 | 0.671 to 0.686 | 1.238 to 1.265 |
+| 16 (8, 0) | 0.886 to 0.906 | 0.747 to 0.764 | 0.656 to 0.669 | 1.209 to 1.236 |
+| 17 (8, 1) | 0.867 to 0.884 | 0.730 to 0.746 | 0.640 to 0.654 | 1.183 to 1.207 |
+| 18 (9, 0) | 0.848 to 0.865 | 0.714 to 0.729 | 0.626 to 0.638 | 1.158 to 1.181 |
+| 19 (9, 1) | 0.831 to 0.846 | 0.699 to 0.713 | 0.612 to 0.625 | 1.134 to 1.156 |
+| 20 (10, 0) | 0.813 to 0.829 | 0.685 to 0.698 | 0.600 to 0.611 | 1.111 to 1.132 |
+| 21 (10, 1) | 0.796 to 0.811 | 0.669 to 0.683 | 0.588 to 0.599 | 1.090 to 1.110 |
+| 22 (11, 0) | 0.780 to 0.795 | 0.657 to 0.668 | 0.575 to 0.586 | 1.069 to 1.088 |
+| 23 (11, 1) | 0.765 to 0.779 | 0.643 to 0.655 | 0.564 to 0.574 | 1.048 to 1.067 |
+| 24 (12, 0) | 0.751 to 0.763 | 0.631 to 0.642 | 0.553 to 0.562 | 1.027 to 1.046 |
+| 25 (12, 1) | 0.737 to 0.749 | 0.618 to 0.630 | 0.542 to 0.552 | 1.009 to 1.025 |
+| 26 (13, 0) | 0.724 to 0.736 | 0.607 to 0.617 | 0.531 to 0.541 | 0.991 to 1.007 |
+| 27 (13, 1) | 0.710 to 0.722 | 0.595 to 0.605 | 0.521 to 0.530 | 0.974 to 0.989 |
+| 28 (14, 0) | 0.697 to 0.709 | 0.585 to 0.594 | 0.513 to 0.520 | 0.956 to 0.972 |
+| 29 (14, 1) | 0.685 to 0.696 | 0.574 to 0.584 | 0.503 to 0.512 | 0.939 to 0.955 |
+| 30 (15, 0) | 0.678 to 0.683 | 0.569 to 0.573 | 0.498 to 0.502 | 0.931 to 0.938 |
+| 31 (15, 1) | never | never | never | never |
 
 Trim at each corner:
 
-| corner | f0 code 0 (MHz) | f0 code 8 (MHz) | f0 code 15 (MHz) | code chosen (model's) | trimmed f0 (MHz) | model error at 0 / 8 / 15 (%) | model f0 code 8, ideal followers (MHz) | half step (%) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.3258 | 0.9073 | 0.7117 | 6 (6) | 0.9853 | +0.63 / +0.41 / +0.33 | 1.0642 | 2.92 |
-| ss_cold | 1.1739 | 0.7780 | 0.6010 | 3 (3) | 0.9863 | +0.55 / +0.39 / +0.35 | 0.8702 | 3.15 |
-| ss_hot | 1.0431 | 0.7054 | 0.5503 | 1 (1) | 0.9844 | +0.58 / +0.40 / +0.35 | 0.8257 | 2.94 |
-| ff_cold | 1.7013 | 1.1842 | 0.9365 | 13 (13) | 0.9959 | +0.71 / +0.45 / +0.34 | 1.4069 | 2.86 |
+| corner | f0 code 0 (MHz) | f0 code 8 (MHz) | f0 code 15 (MHz) | code chosen (model's) | trimmed f0 (MHz) | 5-bit code | 5-bit trimmed f0 (MHz) | model error at 0 / 8 / 15 (%) | model f0 code 8, ideal followers (MHz) | half step, 4-bit / 5-bit (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.3245 | 0.9067 | 0.7114 | 6 (6) | 0.9845 | 11 | 1.0062 | +0.64 / +0.41 / +0.33 | 1.0634 | 2.92 / 1.44 |
+| ss_cold | 1.1728 | 0.7775 | 0.6007 | 3 (3) | 0.9855 | 5 | 1.0120 | +0.55 / +0.39 / +0.35 | 0.8696 | 3.14 / 1.57 |
+| ss_hot | 1.0421 | 0.7049 | 0.5500 | 1 (1) | 0.9836 | 1 | 1.0117 | +0.59 / +0.40 / +0.35 | 0.8251 | 2.93 / 1.46 |
+| ff_cold | 1.6996 | 1.1834 | 0.9360 | 13 (13) | 0.9954 | 26 | 0.9954 | +0.71 / +0.45 / +0.34 | 1.4058 | 2.85 / 1.42 |
 
 Enable and code changes:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| excursion above, after en rises (mV) | 5.083 | 8.725 | 6.543 | 3.892 |
-| excursion below, after en rises (mV) | -8.85 | -8.226 | -13.04 | -9.545 |
-| time to within 1 mV, after en rises (us) | 2.604 | 2.596 | 2.875 | 2.377 |
-| floating msb plate before the first change (mV) | -0.4473 | -0.3972 | -0.4438 | -0.4525 |
-| kick of the first code change after power-up (mV) | 0.2586 | 0.241 | 0.263 | 0.2475 |
+| excursion above, after en rises (mV) | 5.082 | 8.721 | 6.542 | 3.891 |
+| excursion below, after en rises (mV) | -8.85 | -8.226 | -13.04 | -9.541 |
+| time to within 1 mV, after en rises (us) | 2.604 | 2.597 | 2.874 | 2.377 |
+| floating msb plate before the first change (mV) | -0.4553 | -0.403 | -0.4568 | -0.4526 |
+| kick of the first code change after power-up (mV) | 0.2627 | 0.2342 | 0.2644 | 0.2396 |
 | time to within 1 mV after it (us) | 0 | 0 | 0 | 0 |
-| kick of a later change (mV) | 0.2931 | 0.2863 | 0.2916 | 0.3153 |
+| kick of a later change (mV) | 0.293 | 0.2718 | 0.2933 | 0.2914 |
 
 Receiver margins at each corner:
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| output noise, 10 kHz to 2 MHz (uVrms) | 94.88 |  | 109.4 |  |
-| THD, 100 mV peak (%) | 0.2506 | 0.2048 | 0.1823 | 0.2446 |
-| THD, 150 mV peak (%) | 0.5556 | 0.7169 | 0.5445 | 0.7386 |
+| output noise, 10 kHz to 2 MHz (uVrms) | 94.85 |  | 109.4 |  |
+| THD, 100 mV peak (%) | 0.2506 | 0.2048 | 0.1822 | 0.2446 |
+| THD, 150 mV peak (%) | 0.5556 | 0.7168 | 0.5445 | 0.7386 |
 | THD, 200 mV peak (%) | 1.65 | 2.367 | 1.395 | 4.289 |
-| 10 mV tone beside a 90 mV 10 MHz blocker, gain (dB) | -0.281 | -0.3089 | -0.3226 | -0.2518 |
+| 10 mV tone beside a 90 mV 10 MHz blocker, gain (dB) | -0.2811 | -0.309 | -0.3227 | -0.2519 |
 | 50 mV tone beside a 150 mV 10 MHz blocker, loss (dB) | 0.04322 | 0.2539 | 0.1486 | -0.1265 |
 | ripple on vdd to out, 100 kHz (dB) | -41.26 | -35.37 | -39.24 | -42.96 |
 | ripple on vdd to out, 1 MHz (dB) | -38 | -32.54 | -34.9 | -39.44 |
-| supply current from 10 us after en falls (uA) | 0.5737 | 0.496 | 0.6396 | 0.5408 |
-| largest f0 error with the code found at 27 C and 1.80 V (%) | 7.702 | 6.839 | 6.839 | 6.375 |
-| f0 shift, vcm through 100 Ohm (%) | 0.1499 | 0.1554 | 0.1206 | 0.1927 |
-| f0 shift, vcm through 1 kOhm (%) | 1.659 | 1.721 | 1.252 | 2.12 |
-| f0 shift, iref 8 uA (%) | -4.568 | -3.843 | -5.478 | -3.948 |
-| f0 shift, iref 12 uA (%) | 3.178 | 2.498 | 3.928 | 2.699 |
+| supply current from 10 us after en falls (uA) | 0.5737 | 0.4959 | 0.6396 | 0.5408 |
+| largest f0 error with the code found at 27 C and 1.80 V (%) | 7.769 | 6.917 | 6.917 | 6.308 |
+| f0 shift, vcm through 100 Ohm (%) | 0.1519 | 0.1558 | 0.116 | 0.1928 |
+| f0 shift, vcm through 1 kOhm (%) | 1.66 | 1.722 | 1.258 | 2.12 |
+| f0 shift, iref 8 uA (%) | -4.565 | -3.841 | -5.474 | -3.946 |
+| f0 shift, iref 12 uA (%) | 3.176 | 2.497 | 3.926 | 2.697 |
 | DC gain with a 2 pF sampler reset at 16 MS/s (dB) | -4.712 |  |  |  |
-| f0 shift with that sampler (%) | 28.87 |  |  |  |
+| f0 shift with that sampler (%) | 28.88 |  |  |  |
 <!-- end of results -->
 
 ![response at codes 0, 8 and 15](response.png)
@@ -229,13 +266,41 @@ SPICE order: `bluebiquad_cm iin iout vcm iref en trim3 trim2 trim1 trim0 trimf v
 
 The benches drive iin from a current source with 1 MOhm and 0.5 pF across it, a mixer's cascoded
 output, and load iout with 1 kOhm to vcm, a current-input stage. The source's capacitance adds to C1,
-so it moves f0 at a given code (the table gives the shift for 2 pF in place of 0.5 pF). The production
-search trims a fixed source capacitance out with the rest of the spread, as long as the bank still
-reaches 1.04 MHz at code 0 at ss_hot. The banks were sized with 0.5 pF, with a few percent of reach to
-spare there, so the source's capacitance must not exceed about 0.5 pF. The noise row leaves out the
-1 kOhm load's own thermal noise, which belongs to the next stage.
+so it moves f0 at a given code. The production search trims a fixed source capacitance out with the
+rest of the spread, as long as code 0 still reaches 1.04 MHz at ss_hot. With 0.5 pF code 0 gives
+1.046 MHz there, and 2 pF in place of 0.5 pF lowers f0 by 7.3% to 9.6% (trim table and electrical
+table below), about 5% to 6.5% a picofarad. The source's capacitance across iin must therefore stay
+under about 0.6 pF. The noise row leaves out the 1 kOhm load's own thermal noise, which belongs to the
+next stage.
 
 <!-- results current-mode: made by doc/results.py, do not edit by hand -->
+Over the four corners, from `signoff run signoff/bluebiquad.toml` on commit 6eac9d8, with the conveyor extracted:
+
+| parameter | conditions | min | typ | max | unit |
+|---|---|---|---|---|---|
+| f0 before trim, code 0 |  | 1.046 | 1.347 | 1.751 | MHz |
+| f0 before trim, code 8 |  | 0.7079 | 0.9185 | 1.209 | MHz |
+| f0 before trim, code 15 |  | 0.5527 | 0.7195 | 0.953 | MHz |
+| f0 after trim | code from the production search | 0.9875 | 0.998 | 1.014 | MHz |
+| DC current gain | Iout / Iin at 100 Hz | -0.2806 | -0.2657 | -0.2307 | dB |
+| attenuation at 10 MHz | below the DC gain, trimmed | 40.1 | 41.15 | 42.75 | dB |
+| THD | 100 kHz, 5 uA peak, trimmed | 0.09756 | 0.1784 | 0.5258 | % |
+| output current noise | 10 kHz to 2 MHz, without the load's own, tt and ss_hot | 5.283 | 5.359 | 5.359 | nArms |
+| tone gain with a blocker | 2.5 uA at 100 kHz with 2.5 uA at 10 MHz | -0.3334 | -0.3293 | -0.2995 | dB |
+| phase margin | both xp follower loops | 74.34 |  | 79.54 | deg |
+| gain margin | both xp follower loops | 15.68 |  | 18.05 | dB |
+| supply current | en high, tt | 213.7 | 213.7 | 213.7 | uA |
+| f0 shift with 2 pF at the source | against 0.5 pF, at the same code | -9.646 | -8.418 | -7.267 | % |
+| model f0 error | codes 0, 8 and 15 | 0.174 |  | 0.3492 | % |
+
+Trim at each corner, from the variant's trim and model benches:
+
+| corner | f0 code 0 (MHz) | f0 code 8 (MHz) | f0 code 15 (MHz) | code chosen | trimmed f0 (MHz) | model error at 0 / 8 / 15 (%) |
+|---|---|---|---|---|---|---|
+| tt | 1.3473 | 0.9185 | 0.7195 | 6 | 0.9980 | +0.32 / +0.25 / +0.22 |
+| ss_cold | 1.1818 | 0.7830 | 0.6051 | 3 | 0.9926 | +0.33 / +0.29 / +0.27 |
+| ss_hot | 1.0462 | 0.7079 | 0.5527 | 1 | 0.9875 | +0.35 / +0.30 / +0.29 |
+| ff_cold | 1.7514 | 1.2092 | 0.9530 | 13 | 1.0143 | +0.32 / +0.22 / +0.17 |
 <!-- end of results current-mode -->
 
 ![current-mode response at codes 0, 8 and 15](response_cm.png)
@@ -262,6 +327,38 @@ current that would pull X and C5 about 0.3 V low through the leak, and C5's rech
 then land on out. C5's open plates are held by the plate restore like the banks'.
 
 <!-- results band-pass: made by doc/results.py, do not edit by hand -->
+Over the four corners, from `signoff run signoff/bluebiquad.toml` on commit 6eac9d8, with the conveyor extracted:
+
+| parameter | conditions | min | typ | max | unit |
+|---|---|---|---|---|---|
+| centre before trim, code 0 |  | 1.073 | 1.365 | 1.75 | MHz |
+| centre before trim, code 8 |  | 0.6895 | 0.8888 | 1.161 | MHz |
+| centre before trim, code 15 |  | 0.5263 | 0.6825 | 0.899 | MHz |
+| centre after trim | code from the production search | 0.99 | 1.022 | 1.022 | MHz |
+| gain at the centre | trimmed | -0.4028 | -0.08556 | 0.2723 | dB |
+| rejection at 10 kHz | below the gain at the centre | 33.83 | 34.53 | 34.53 | dB |
+| rejection at 10 MHz | below the gain at the centre | 16.37 | 17.78 | 20.24 | dB |
+| THD | 1 MHz, 100 mV peak, trimmed | 2.054 | 2.338 | 2.628 | % |
+| output noise | 10 kHz to 2 MHz, tt and ss_hot | 101.6 | 101.6 | 123 | uVrms |
+| output offset | mean -3 and +3 sigma of 30 samples, tt | -3.999 |  | 3.743 | mV |
+| supply current | en high, tt | 220.4 | 220.4 | 220.4 | uA |
+| enable time | en rising to within 1 mV | 2.324 | 2.324 | 2.903 | us |
+| excursion above, after en rises |  | 19.65 | 34.5 | 46.44 | mV |
+| excursion below, after en rises |  | -10.16 | -5.596 | -2.094 | mV |
+| kick of the first code change | after a supply ramp, en high | 0.2501 | 0.2562 | 0.2676 | mV |
+| phase margin | every loop at code 0, u2.xn at code 15 too | 66.92 |  | 80.29 | deg |
+| gain margin | every loop at code 0, u2.xn at code 15 too | 15.53 |  | 24.82 | dB |
+| capacitance of u2's x | as its z copy sees it, 1 MHz | 136.4 | 139.1 | 148.3 | fF |
+| model centre error | codes 0, 8 and 15 | 0.7186 |  | 0.9614 | % |
+
+Trim at each corner, from the variant's trim and model benches:
+
+| corner | centre code 0 (MHz) | centre code 8 (MHz) | centre code 15 (MHz) | code chosen | trimmed centre (MHz) | model error at 0 / 8 / 15 (%) |
+|---|---|---|---|---|---|---|
+| tt | 1.3646 | 0.8888 | 0.6825 | 5 | 1.0223 | +0.85 / +0.83 / +0.81 |
+| ss_cold | 1.2081 | 0.7609 | 0.5755 | 3 | 0.9900 | +0.94 / +0.92 / +0.91 |
+| ss_hot | 1.0735 | 0.6895 | 0.5263 | 1 | 1.0036 | +0.95 / +0.96 / +0.96 |
+| ff_cold | 1.7500 | 1.1609 | 0.8990 | 12 | 0.9949 | +0.78 / +0.76 / +0.72 |
 <!-- end of results band-pass -->
 
 ![band-pass response at codes 0, 8 and 15](response_bp.png)
@@ -283,15 +380,20 @@ not drawn yet.
 
 ## Not met
 
-Figures from `signoff run signoff/bluebiquad.toml` on commit 5835de3, the run of the tables above.
+Figures from `signoff run signoff/bluebiquad.toml` on commit 6eac9d8, the run of the tables above.
 
 - bank_step (at most 2%): the model's largest half step over the spread that the bank covers is 2.92%
-  at tt, 3.15% at ss_cold, 2.94% at ss_hot and 2.86% at ff_cold, near code 0 at every corner. With one
+  at tt, 3.14% at ss_cold, 2.93% at ss_hot and 2.85% at ff_cold, near code 0 at every corner. With one
   shared 4-bit code of equal capacitance steps over an RC spread of about 1.77 to 1 it cannot fall
-  below about 2.5%; three changes within the bank were tried and none met it.
+  below about 2.5%; three changes within the bank were tried and none met it. The 5-bit code with the
+  fine bit meets 2% (bank_step_fine, 1.42% to 1.57%).
 - Supply rejection (a project row, at most -50 dB): -35.4 dB at 100 kHz and -32.5 dB at 1 MHz at
   ss_cold, -41.3 and -38.0 dB at tt. The input devices on each load mirror's diode side see the ripple
   on their drains, while the follower's output node is held by its nfet driver.
+- Band-pass distortion (thd_bp, at most 1% at 1 MHz and 100 mV peak): 2.34% at tt, 2.16% at ss_cold,
+  2.05% at ss_hot and 2.63% at ff_cold, set by the inverting follower's class-A output stage at the
+  centre (band-pass section).
 - Stretch rows: THD at 200 mV peak (1.4 to 4.3%), f0 with the code found at 27 C over temperature and
-  supply (6.4 to 7.7% from 1 MHz), f0 with iref 20% low (-4.6% at tt, -5.5% at ss_hot), and the
-  resetting sampler on out (-4.7 dB and +28.9% at tt). These bound the conditions stated above.
+  supply (6.3 to 7.8% from 1 MHz), f0 with iref 20% low (-3.8% to -5.5%), the resetting sampler on out
+  (-4.7 dB and +28.9% at tt), and the current-mode filter's f0 with 2 pF across its source in place of
+  0.5 pF (-7.3% to -9.6%). These bound the conditions stated above.
