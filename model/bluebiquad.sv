@@ -5,7 +5,6 @@ package bluebiquad_model;
 
   localparam real PI = 3.14159265358979;
   localparam int TOP_CODE = 15;
-  localparam int TOP_FINE_CODE = 31;
 
   typedef struct {
     real re;
@@ -94,52 +93,89 @@ package bluebiquad_model;
     return times(first, second);
   endfunction
 
-  // f0: the phase has moved 90 degrees from its DC value. The lag is unwrapped in 2% steps up from
-  // 1 kHz, then the step that passes 90 degrees is bisected
-  function automatic real f0(filter_t p, int code, bit fine = 1'b0);
-    real low = 1.0e3;
-    real high;
-    real middle;
-    real lag_low = 0.0;
-    real lag_high;
-    complex_t h_low = response(p, code, low, fine);
-    complex_t h_high;
-    forever begin
-      high = low * 1.02;
-      h_high = response(p, code, high, fine);
-      lag_high = lag_low - angle(over(h_high, h_low));
-      if (lag_high >= PI / 2.0) break;
-      low = high;
-      h_low = h_high;
-      lag_low = lag_high;
-      if (low > 1.0e9) begin
-        $display("error: code %0d never lags 90 degrees below 1 GHz", code);
-        $fatal(1);
-      end
-    end
-    repeat (40) begin
-      middle = $sqrt(low * high);
-      h_high = response(p, code, middle, fine);
-      lag_high = lag_low - angle(over(h_high, h_low));
-      if (lag_high < PI / 2.0) begin
-        low = middle;
+  // a response at one code, as the 90-degree search probes it
+  virtual class probe_t;
+    // verilator lint_off UNUSEDSIGNAL
+    pure virtual function complex_t at(real f);
+    // verilator lint_on UNUSEDSIGNAL
+
+    // where the phase has moved 90 degrees from its value at 1 kHz: the lag is unwrapped in 2% steps
+    // up from there, then the step that passes 90 degrees is bisected
+    function real quarter_lag();
+      real low = 1.0e3;
+      real high;
+      real middle;
+      real lag_low = 0.0;
+      real lag_high;
+      complex_t h_low = at(low);
+      complex_t h_high;
+      forever begin
+        high = low * 1.02;
+        h_high = at(high);
+        lag_high = lag_low - angle(over(h_high, h_low));
+        if (lag_high >= PI / 2.0) break;
+        low = high;
         h_low = h_high;
         lag_low = lag_high;
-      end else high = middle;
-    end
-    return $sqrt(low * high);
-  endfunction
+        if (low > 1.0e9) begin
+          $display("error: the response never lags 90 degrees below 1 GHz");
+          $fatal(1);
+        end
+      end
+      repeat (40) begin
+        middle = $sqrt(low * high);
+        h_high = at(middle);
+        lag_high = lag_low - angle(over(h_high, h_low));
+        if (lag_high < PI / 2.0) begin
+          low = middle;
+          h_low = h_high;
+          lag_low = lag_high;
+        end else high = middle;
+      end
+      return $sqrt(low * high);
+    endfunction
+  endclass
 
-  // the tester's search: successive approximation from the msb, then the nearer neighbour
-  function automatic int production_search(filter_t p, real target);
-    int code = 0;
-    int trial;
-    for (int bit_index = 3; bit_index >= 0; bit_index--) begin
-      trial = code | (1 << bit_index);
-      if (f0(p, trial) > target) code = trial;
-    end
-    if (code < TOP_CODE && magnitude(f0(p, code + 1) - target) < magnitude(f0(p, code) - target)) code = code + 1;
-    return code;
+  // a filter over its codes, as the tester's search sees it
+  virtual class codes_t;
+    // verilator lint_off UNUSEDSIGNAL
+    pure virtual function real f0_at(int code);
+    // verilator lint_on UNUSEDSIGNAL
+
+    // successive approximation from the msb over `bits` bits, then the nearer neighbour
+    function int search(real target, int bits);
+      int code = 0;
+      int trial;
+      int top = (1 << bits) - 1;
+      for (int bit_index = bits - 1; bit_index >= 0; bit_index--) begin
+        trial = code | (1 << bit_index);
+        if (f0_at(trial) > target) code = trial;
+      end
+      if (code < top && magnitude(f0_at(code + 1) - target) < magnitude(f0_at(code) - target)) code = code + 1;
+      return code;
+    endfunction
+  endclass
+
+  class lowpass_probe extends probe_t;
+    filter_t p;
+    int code;
+    bit fine;
+
+    function new(filter_t filter, int trim_code, bit fine_bit);
+      p = filter;
+      code = trim_code;
+      fine = fine_bit;
+    endfunction
+
+    virtual function complex_t at(real f);
+      return response(p, code, f, fine);
+    endfunction
+  endclass
+
+  // f0: the phase has moved 90 degrees from its DC value
+  function automatic real f0(filter_t p, int code, bit fine = 1'b0);
+    lowpass_probe probe = new(p, code, fine);
+    return probe.quarter_lag();
   endfunction
 
   // f0 of a 5-bit code: the coarse code in its upper four bits, trimf in its lsb
@@ -147,17 +183,53 @@ package bluebiquad_model;
     return f0(p, fine_code >> 1, fine_code[0]);
   endfunction
 
+  class lowpass_codes extends codes_t;
+    filter_t p;
+    bit five_bits;
+
+    function new(filter_t filter, bit fine_code);
+      p = filter;
+      five_bits = fine_code;
+    endfunction
+
+    virtual function real f0_at(int code);
+      return five_bits ? f0_fine(p, code) : f0(p, code);
+    endfunction
+  endclass
+
+  // the tester's search over the 4-bit code
+  function automatic int production_search(filter_t p, real target);
+    lowpass_codes codes = new(p, 1'b0);
+    return codes.search(target, 4);
+  endfunction
+
   // the same search over 32 codes with the fine bit
   function automatic int production_search_fine(filter_t p, real target);
-    int code = 0;
-    int trial;
-    for (int bit_index = 4; bit_index >= 0; bit_index--) begin
-      trial = code | (1 << bit_index);
-      if (f0_fine(p, trial) > target) code = trial;
+    lowpass_codes codes = new(p, 1'b1);
+    return codes.search(target, 5);
+  endfunction
+
+  // plusargs of the block benches' parameters
+  function automatic real plusarg(string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value)) begin
+      $display("error: no +%s", name);
+      $fatal(1);
     end
-    if (code < TOP_FINE_CODE && magnitude(f0_fine(p, code + 1) - target) < magnitude(f0_fine(p, code) - target))
-      code = code + 1;
-    return code;
+    return value;
+  endfunction
+
+  function automatic conveyor_t conveyor_plusargs(string position);
+    conveyor_t u;
+    u.alpha0 = plusarg({position, "_alpha0"});
+    u.pole_hz = plusarg({position, "_pole_hz"});
+    u.rx = plusarg({position, "_rx"});
+    u.beta = plusarg({position, "_beta"});
+    u.cx = plusarg({position, "_cx"});
+    u.gz = plusarg({position, "_gz"});
+    u.cz = plusarg({position, "_cz"});
+    u.cy = plusarg({position, "_cy"});
+    return u;
   endfunction
 
   // the same filter with every resistor scaled, for the untrimmed spread of the rc product

@@ -33,40 +33,25 @@ package bluebiquad_bp_model;
     return times(first, second);
   endfunction
 
+  class bandpass_probe extends probe_t;
+    bandpass_t p;
+    int code;
+
+    function new(bandpass_t filter, int trim_code);
+      p = filter;
+      code = trim_code;
+    endfunction
+
+    virtual function complex_t at(real f);
+      return band_response(p, code, f);
+    endfunction
+  endclass
+
   // centre: the phase has moved 90 degrees from the rising slope's. At 1 kHz the response is that slope
   // to within a fraction of a degree, since the model leaves out c5's dc leak
   function automatic real centre(bandpass_t p, int code);
-    real low = 1.0e3;
-    real high;
-    real middle;
-    real lag_low = 0.0;
-    real lag_high;
-    complex_t h_low = band_response(p, code, low);
-    complex_t h_high;
-    forever begin
-      high = low * 1.02;
-      h_high = band_response(p, code, high);
-      lag_high = lag_low - angle(over(h_high, h_low));
-      if (lag_high >= PI / 2.0) break;
-      low = high;
-      h_low = h_high;
-      lag_low = lag_high;
-      if (low > 1.0e9) begin
-        $display("error: code %0d never lags 90 degrees below 1 GHz", code);
-        $fatal(1);
-      end
-    end
-    repeat (40) begin
-      middle = $sqrt(low * high);
-      h_high = band_response(p, code, middle);
-      lag_high = lag_low - angle(over(h_high, h_low));
-      if (lag_high < PI / 2.0) begin
-        low = middle;
-        h_low = h_high;
-        lag_low = lag_high;
-      end else high = middle;
-    end
-    return $sqrt(low * high);
+    bandpass_probe probe = new(p, code);
+    return probe.quarter_lag();
   endfunction
 
   function automatic real gain_db(bandpass_t p, int code, real f);

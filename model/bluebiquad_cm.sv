@@ -27,39 +27,24 @@ package bluebiquad_cm_model;
     return times(times(entry, first), times(stage(p.u2, p.r, f), divider));
   endfunction
 
-  // f0 as in bluebiquad_model: the lag unwrapped in 2% steps up from 1 kHz, then bisected
+  class cm_probe extends probe_t;
+    filter_cm_t p;
+    int code;
+
+    function new(filter_cm_t filter, int trim_code);
+      p = filter;
+      code = trim_code;
+    endfunction
+
+    virtual function complex_t at(real f);
+      return response(p, code, f);
+    endfunction
+  endclass
+
+  // f0: the phase has moved 90 degrees from its DC value
   function automatic real f0(filter_cm_t p, int code);
-    real low = 1.0e3;
-    real high;
-    real middle;
-    real lag_low = 0.0;
-    real lag_high;
-    complex_t h_low = response(p, code, low);
-    complex_t h_high;
-    forever begin
-      high = low * 1.02;
-      h_high = response(p, code, high);
-      lag_high = lag_low - angle(over(h_high, h_low));
-      if (lag_high >= PI / 2.0) break;
-      low = high;
-      h_low = h_high;
-      lag_low = lag_high;
-      if (low > 1.0e9) begin
-        $display("error: code %0d never lags 90 degrees below 1 GHz", code);
-        $fatal(1);
-      end
-    end
-    repeat (40) begin
-      middle = $sqrt(low * high);
-      h_high = response(p, code, middle);
-      lag_high = lag_low - angle(over(h_high, h_low));
-      if (lag_high < PI / 2.0) begin
-        low = middle;
-        h_low = h_high;
-        lag_low = lag_high;
-      end else high = middle;
-    end
-    return $sqrt(low * high);
+    cm_probe probe = new(p, code);
+    return probe.quarter_lag();
   endfunction
 
   function automatic real dc_gain_db(filter_cm_t p, int code);
@@ -67,15 +52,21 @@ package bluebiquad_cm_model;
     return 10.0 * $log10(h.re * h.re + h.im * h.im);
   endfunction
 
+  class cm_codes extends codes_t;
+    filter_cm_t p;
+
+    function new(filter_cm_t filter);
+      p = filter;
+    endfunction
+
+    virtual function real f0_at(int code);
+      return f0(p, code);
+    endfunction
+  endclass
+
   function automatic int production_search(filter_cm_t p, real target);
-    int code = 0;
-    int trial;
-    for (int bit_index = 3; bit_index >= 0; bit_index--) begin
-      trial = code | (1 << bit_index);
-      if (f0(p, trial) > target) code = trial;
-    end
-    if (code < TOP_CODE && magnitude(f0(p, code + 1) - target) < magnitude(f0(p, code) - target)) code = code + 1;
-    return code;
+    cm_codes codes = new(p);
+    return codes.search(target, 4);
   endfunction
 
 endpackage
