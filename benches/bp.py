@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import margin  # noqa: E402
 import run as coded  # noqa: E402
 from deck import DeckFailed, run  # noqa: E402
-from measure import bandpass, loop, noise, response, spectrum, trim, wrdata  # noqa: E402
+from measure import bandpass, noise, response, spectrum, trim, wrdata  # noqa: E402
 
 TARGET_HZ = 1.0e6
 CODES = range(16)
@@ -70,21 +70,10 @@ def bench_noise():
 
 def bench_margins():
     for name, index, code in BREAKS:
-        stem = f"loop{index}-code{code}"
-        frequency, *voltage_run = margin.injection_run(folder() / f"{stem}-voltage.txt", index)
-        current_frequency, *current_run = margin.injection_run(folder() / f"{stem}-current.txt", index)
-        if len(frequency) != len(current_frequency) or (frequency != current_frequency).any():
-            raise ValueError(f"loop {name}: the voltage and current runs have different frequencies")
-        gain = loop.loop_gain(voltage_run, current_run)
-        phase_margin, unity = loop.phase_margin(frequency, gain)
-        try:
-            gain_margin, phase_hz = loop.gain_margin(frequency, gain)
-            where = f"phase -180 degrees at {phase_hz / 1e6:.4g} MHz"
-        except loop.NoCrossing:
-            # as in margin.py: the loss at the top of the sweep, a lower bound
-            gain_margin = loop.gain_margin_bound(frequency, gain)
-            where = f"phase above -180 degrees up to {frequency[-1] / 1e6:.4g} MHz, gain margin a lower bound"
-        print(f"loop {name}, c5 code {code}: unity gain at {unity / 1e6:.4g} MHz, {where}")
+        stem = folder() / f"loop{index}-code{code}"
+        phase_margin, gain_margin, note = margin.margins(name, index, Path(f"{stem}-voltage.txt"),
+                                                         Path(f"{stem}-current.txt"))
+        print(f"loop {name}, c5 code {code}: {note}")
         print(f"pm_deg_bp = {phase_margin:.4g}")
         print(f"gm_db_bp = {gain_margin:.4g}")
 

@@ -4,16 +4,14 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from deck import DeckFailed, run  # noqa: E402
-from margin import injection_run  # noqa: E402
+import margin  # noqa: E402
 from run import ac_response, result  # noqa: E402
-from measure import loop, noise, response, spectrum, trim, wrdata  # noqa: E402
+from measure import noise, response, spectrum, trim, wrdata  # noqa: E402
 
 TARGET_HZ = 1.0e6
 CODES = range(16)
@@ -95,30 +93,15 @@ LOOPS = {"u1.xp": 1, "u2.xp": 3}
 
 def margins(folder):
     """{loop: (phase margin in degrees, gain margin in dB, note)} from the injection runs in `folder`."""
-    found = {}
-    for name, index in LOOPS.items():
-        frequency, *voltage_run = injection_run(Path(folder) / f"loop{index}-voltage.txt", index)
-        current_frequency, *current_run = injection_run(Path(folder) / f"loop{index}-current.txt", index)
-        if not np.array_equal(frequency, current_frequency):
-            raise ValueError(f"loop {name}: the voltage and current runs have different frequencies")
-        gain = loop.loop_gain(voltage_run, current_run)
-        margin, unity = loop.phase_margin(frequency, gain)
-        try:
-            gain_db, phase_hz = loop.gain_margin(frequency, gain)
-            note = f"unity gain at {unity / 1e6:.4g} MHz, phase -180 degrees at {phase_hz / 1e6:.4g} MHz"
-        except loop.NoCrossing:
-            # the loss at the top of the sweep bounds it, as benches/margin.py reads it
-            gain_db = loop.gain_margin_bound(frequency, gain)
-            note = (f"unity gain at {unity / 1e6:.4g} MHz, phase above -180 degrees up to "
-                    f"{frequency[-1] / 1e6:.4g} MHz, so the gain margin is a lower bound")
-        found[name] = (margin, gain_db, note)
-    return found
+    return {name: margin.margins(name, index, Path(folder) / f"loop{index}-voltage.txt",
+                                 Path(folder) / f"loop{index}-current.txt")
+            for name, index in LOOPS.items()}
 
 
 def bench_margins():
-    for name, (margin, gain_db, note) in margins(os.environ["SIGNOFF_DIR"]).items():
+    for name, (phase_margin, gain_db, note) in margins(os.environ["SIGNOFF_DIR"]).items():
         print(f"loop {name}: {note}")
-        print(f"pm_cm_deg = {margin:.4g}")
+        print(f"pm_cm_deg = {phase_margin:.4g}")
         print(f"gm_cm_db = {gain_db:.4g}")
 
 

@@ -20,9 +20,10 @@ def injection_run(path, index):
     return frequency, vectors[f"v(s{index})"], -vectors[f"i(vinj{index})"]
 
 
-def report(name, index, folder):
-    frequency, *voltage_run = injection_run(folder / f"loop{index}-voltage.txt", index)
-    current_frequency, *current_run = injection_run(folder / f"loop{index}-current.txt", index)
+def margins(name, index, voltage_path, current_path):
+    """(phase margin in degrees, gain margin in dB, note) of loop `name` from its two injection runs."""
+    frequency, *voltage_run = injection_run(voltage_path, index)
+    current_frequency, *current_run = injection_run(current_path, index)
     if not np.array_equal(frequency, current_frequency):
         raise ValueError(f"loop {name}: the voltage and current runs have different frequencies")
     gain = loop.loop_gain(voltage_run, current_run)
@@ -34,11 +35,17 @@ def report(name, index, folder):
     # (checked); a wider sweep would rest on fet models whose ac non-quasi-static mode is off
     try:
         gain_db, phase_hz = loop.gain_margin(frequency, gain)
-        print(f"loop {name}: unity gain at {unity / 1e6:.4g} MHz, phase -180 degrees at {phase_hz / 1e6:.4g} MHz")
+        note = f"unity gain at {unity / 1e6:.4g} MHz, phase -180 degrees at {phase_hz / 1e6:.4g} MHz"
     except loop.NoCrossing:
         gain_db = loop.gain_margin_bound(frequency, gain)
-        print(f"loop {name}: unity gain at {unity / 1e6:.4g} MHz, phase above -180 degrees up to "
-              f"{frequency[-1] / 1e6:.4g} MHz, so the gain margin below is a lower bound, the loss at the top")
+        note = (f"unity gain at {unity / 1e6:.4g} MHz, phase above -180 degrees up to {frequency[-1] / 1e6:.4g} MHz, "
+                "so the gain margin below is a lower bound, the loss at the top")
+    return margin, gain_db, note
+
+
+def report(name, index, folder):
+    margin, gain_db, note = margins(name, index, folder / f"loop{index}-voltage.txt", folder / f"loop{index}-current.txt")
+    print(f"loop {name}: {note}")
     print(f"pm_deg = {margin:.4g}")
     print(f"gm_db = {gain_db:.4g}")
 
