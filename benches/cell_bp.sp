@@ -2,6 +2,7 @@
 .include ../circuits/dxccii.spice
 .include ../circuits/bias.spice
 .include ../circuits/bluebiquad.spice
+.include ../circuits/bluebiquad_bp.spice
 
 .include supplies.spice
 ven en0 0 {vdd}
@@ -14,10 +15,7 @@ xu2 y xp xp xn xn vcm zn vcm bsrc2 btailp2 btailn2 bcas2 vdd 0 dxccii
 xw1 xp 0 x_route
 xw2 xn 0 x_route
 xrd xp vcm 0 resistor_20k
-xrs1 xn top 0 resistor_20k
-xrs2 xn rsm 0 resistor_20k
-xrs3 rsm top 0 resistor_20k
-xrs4 rsm top 0 resistor_20k
+xrs xn top 0 resistor_12k
 vtop top vcm 0
 vzn zn vcm 0
 

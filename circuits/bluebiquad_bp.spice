@@ -20,12 +20,7 @@ xr4 xp1 vcm vss resistor_20k
 * n1 carries no capacitor. With one on n1 as well, the three poles put the centre near 0.6 of
 * the low-pass f0 at each code, out of the banks' reach
 xr2 n1 vcm vss resistor_20k
-* rs, 12 kohm as (20k + 20k || 20k) || 20k. Rs c5 near r3 c3 puts a second pole at the centre.
-* At r3/2 the xn loop kept 63.5 degrees at code 0, ff_cold, once c5 was cut for the trim range
-xrs1 xn2 c5 vss resistor_20k
-xrs2 xn2 rsm vss resistor_20k
-xrs3 rsm c5 vss resistor_20k
-xrs4 rsm c5 vss resistor_20k
+xrs xn2 c5 vss resistor_12k
 xk5 c5 vcm trim3 trim2 trim1 trim0 trimf restore vss capacitor_c5
 * holds c5 at vcm while en is low, against the disabled driver's residual sink, so that c5 has
 * nothing to recharge through out at enable. Body on vcm in its own n-well, so it conducts with en
@@ -48,6 +43,16 @@ cwn1 n1 vss 25f
 cwin inp vss 15f
 
 .ends bluebiquad_bp_core
+
+* rs, 12 kohm as (20k + 20k || 20k) || 20k, so that it tracks the 20 kohm resistors. Rs c5 near r3 c3
+* puts a second pole at the centre. At r3/2 the xn loop kept 63.5 degrees at code 0, ff_cold, once c5
+* was cut for the trim range
+.subckt resistor_12k a b vss
+xr1 a b vss resistor_20k
+xr2 a middle vss resistor_20k
+xr3 middle b vss resistor_20k
+xr4 middle b vss resistor_20k
+.ends resistor_12k
 
 * c5, about 2.3 times out at code 0 and 2.1 at code 15 (8.98 and 19.33 pF at tt, passives bench).
 * Two banks give twice out's step. The fixed part sets the gain at the centre, about +0.3 dB at
