@@ -19,8 +19,9 @@ extracted in both positions and bias, banks and plate restore as schematics. Fig
 come from the scratch benches of the margins review on commit abed823, whose circuits and benches are
 those of 5835de3. Figures named "variants run" come from ``signoff run signoff/bluebiquad.toml`` in
 ``.ci/run`` on a clean clone of commit a3d1b0c, which added the fine bit and the current-mode and
-band-pass filters; commit 6eac9d8 changed only the models' bank function and a test, and its CI run
-reads the same transistor figures. Figures named ``make crossings``
+band-pass filters. The CI runs on commits 6eac9d8 and bbcd50f, after changes to the models, the
+benches' Python and the netlists' structure only, read the same transistor figures, and add the
+variants' model rows, whose models did not build in the first run (doc/failures.rst). Figures named ``make crossings``
 come from that target on commit 1b29e40. Figures of the earlier circuits keep the commits named in
 their rows and in doc/failures.rst.
 

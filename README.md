@@ -14,7 +14,7 @@ second channel.
 | band-pass | `bluebiquad_bp` | Vout/Vin = -Y5 / (sC3 + G), Y5 = sC5 / (1 + s Rs C5) | inp out vcm iref en trim3 trim2 trim1 trim0 trimf vdd vss |
 
 <!-- results filters: made by doc/results.py, do not edit by hand -->
-Over the four corners, from `signoff run signoff/bluebiquad.toml` on commit 6eac9d8:
+Over the four corners, from `signoff run signoff/bluebiquad.toml` on commit bbcd50f:
 
 | filter | top cell | trimmed f0 or centre (MHz) | gain at DC or centre (dB) | output noise, 10 kHz to 2 MHz | THD (%) | supply current, tt (uA) |
 |---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ band-pass filters, each in its own application circuit, and f0_trimmed_fine and 
 5-bit code.
 
 <!-- results: made by doc/results.py, do not edit by hand -->
-Extracted: `signoff run signoff/bluebiquad.toml` on commit 6eac9d8.
+Extracted: `signoff run signoff/bluebiquad.toml` on commit bbcd50f.
 Each cell gives the worst value over the corners run, with its corner, and the status is that of
 the extracted run.
 

@@ -80,7 +80,7 @@ between the blocks. Min and max are over the corners named in the
 conditions, and typ is tt.
 
 <!-- results: made by doc/results.py, do not edit by hand -->
-Over the corners tt, ss_cold, ss_hot and ff_cold, from `signoff run signoff/bluebiquad.toml` on commit 6eac9d8, with the conveyor extracted:
+Over the corners tt, ss_cold, ss_hot and ff_cold, from `signoff run signoff/bluebiquad.toml` on commit bbcd50f, with the conveyor extracted:
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
@@ -274,7 +274,7 @@ under about 0.6 pF. The noise row leaves out the 1 kOhm load's own thermal noise
 next stage.
 
 <!-- results current-mode: made by doc/results.py, do not edit by hand -->
-Over the four corners, from `signoff run signoff/bluebiquad.toml` on commit 6eac9d8, with the conveyor extracted:
+Over the four corners, from `signoff run signoff/bluebiquad.toml` on commit bbcd50f, with the conveyor extracted:
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
@@ -327,7 +327,7 @@ current that would pull X and C5 about 0.3 V low through the leak, and C5's rech
 then land on out. C5's open plates are held by the plate restore like the banks'.
 
 <!-- results band-pass: made by doc/results.py, do not edit by hand -->
-Over the four corners, from `signoff run signoff/bluebiquad.toml` on commit 6eac9d8, with the conveyor extracted:
+Over the four corners, from `signoff run signoff/bluebiquad.toml` on commit bbcd50f, with the conveyor extracted:
 
 | parameter | conditions | min | typ | max | unit |
 |---|---|---|---|---|---|
@@ -380,7 +380,7 @@ not drawn yet.
 
 ## Not met
 
-Figures from `signoff run signoff/bluebiquad.toml` on commit 6eac9d8, the run of the tables above.
+Figures from `signoff run signoff/bluebiquad.toml` on commit bbcd50f, the run of the tables above.
 
 - bank_step (at most 2%): the model's largest half step over the spread that the bank covers is 2.92%
   at tt, 3.14% at ss_cold, 2.93% at ss_hot and 2.85% at ff_cold, near code 0 at every corner. With one
