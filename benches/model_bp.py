@@ -43,7 +43,7 @@ def main():
     # u2's pole without the inductance, which the model carries by itself
     conveyors[2]["pole_hz"] = bandpass.follower_pole(folder, 2, conveyors[2], inductance)
     deck.run("passives_bp.sp")
-    passives = bandpass.passives(folder)
+    passives = blocks.node_passives(folder, ("out", "c5"))
     for position in (1, 2):
         print(f"u{position}: " + ", ".join(f"{key} {conveyors[position][key]:.5g}" for key in lowpass.CONVEYOR_KEYS))
     print(f"u2 output inductance {inductance:.5g} H")

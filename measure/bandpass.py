@@ -72,24 +72,6 @@ def output_inductance(folder, position, parameters):
     return float(inductance)
 
 
-def passives(folder):
-    """The 20 kohm resistor, out and c5 at codes 0 and 15 from benches/passives_bp.sp."""
-    folder = Path(folder)
-    sweeps = {code: blocks.Sweep(folder / f"code{code}.txt") for code in (0, blocks.TOP_CODE)}
-    low = sweeps[0]
-    r_ohm = (low.at("v(end,vcm)", blocks.LOW_HZ) / -low.at("i(vr)", blocks.LOW_HZ)).real
-    values = {"r_ohm": blocks._checked("r_ohm", r_ohm, blocks.RESISTANCE_OHM, " ohm")}
-
-    # 1 A of ac current into each node
-    for node in ("out", "c5"):
-        for code, sweep in sweeps.items():
-            capacitance = (1 / sweep.at(f"v({node})", blocks.FIT_HZ)).imag / (2 * math.pi * blocks.FIT_HZ)
-            values[f"c{code}_{node}"] = blocks._checked(f"c{code}_{node}", capacitance, blocks.NODE_FARAD, " F")
-        if values[f"c{blocks.TOP_CODE}_{node}"] <= values[f"c0_{node}"]:
-            raise blocks.BlockError(f"node {node} has no more capacitance at code {blocks.TOP_CODE} than at code 0")
-    return values
-
-
 def follower_pole(folder, position, parameters, inductance):
     """The follower's own pole in Hz, once its output impedance rx + s lx is taken out of the x/y gain.
 

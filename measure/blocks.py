@@ -137,24 +137,11 @@ def conveyor(folder):
 
 def passives(folder):
     """The 20 kohm resistor, both node capacitances at codes 0 and 15 and the fine bit's weight, from benches/passives.sp."""
-    folder = Path(folder)
-    sweeps = {code: Sweep(folder / f"code{code}.txt") for code in (0, TOP_CODE)}
-    fine = Sweep(folder / "fine0.txt")
+    values = node_passives(folder, ("n1", "out"))
+    fine = Sweep(Path(folder) / "fine0.txt")
 
-    # the source's branch current flows out of the resistor
-    low = sweeps[0]
-    r_ohm = (low.at("v(end,vcm)", LOW_HZ) / -low.at("i(vr)", LOW_HZ)).real
-    values = {"r_ohm": _checked("r_ohm", r_ohm, RESISTANCE_OHM, " ohm")}
-
-    # 1 A of ac current is injected into each node
+    # the fine bit's own weight, set at code 0; it must lie between a quarter and one unit
     for node in ("n1", "out"):
-        for code, sweep in sweeps.items():
-            capacitance = (1 / sweep.at(f"v({node})", FIT_HZ)).imag / _omega(FIT_HZ)
-            values[f"c{code}_{node}"] = _checked(f"c{code}_{node}", capacitance, NODE_FARAD, " F")
-        if values[f"c{TOP_CODE}_{node}"] <= values[f"c0_{node}"]:
-            raise BlockError(f"node {node} has no more capacitance at code {TOP_CODE} than at code 0")
-
-        # the fine bit's own weight, set at code 0; it must lie between a quarter and one unit
         with_fine = (1 / fine.at(f"v({node})", FIT_HZ)).imag / _omega(FIT_HZ)
         unit = (values[f"c{TOP_CODE}_{node}"] - values[f"c0_{node}"]) / TOP_CODE
         weight = with_fine - values[f"c0_{node}"]
@@ -174,10 +161,12 @@ def node_passives(folder, nodes):
         raise BlockError("no node to read")
     sweeps = {code: Sweep(folder / f"code{code}.txt") for code in (0, TOP_CODE)}
 
+    # the source's branch current flows out of the resistor
     low = sweeps[0]
     r_ohm = (low.at("v(end,vcm)", LOW_HZ) / -low.at("i(vr)", LOW_HZ)).real
     values = {"r_ohm": _checked("r_ohm", r_ohm, RESISTANCE_OHM, " ohm")}
 
+    # 1 A of ac current is injected into each node
     for node in nodes:
         for code, sweep in sweeps.items():
             capacitance = (1 / sweep.at(f"v({node})", FIT_HZ)).imag / _omega(FIT_HZ)

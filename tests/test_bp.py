@@ -135,7 +135,7 @@ def passive_files(folder, values=PASSIVES):
 
 
 def test_passives(tmp_path):
-    found = bandpass.passives(passive_files(tmp_path))
+    found = blocks.node_passives(passive_files(tmp_path), ("out", "c5"))
     for name, value in PASSIVES.items():
         assert found[name] == pytest.approx(value, rel=1e-3), name
 
@@ -143,7 +143,7 @@ def test_passives(tmp_path):
 def test_c5_swapped_codes_refused(tmp_path):
     passive_files(tmp_path, dict(PASSIVES, c0_c5=19.33e-12, c15_c5=8.98e-12))
     with pytest.raises(blocks.BlockError, match="node c5"):
-        bandpass.passives(tmp_path)
+        blocks.node_passives(tmp_path, ("out", "c5"))
 
 
 def test_passives_missing_vector(tmp_path):
@@ -151,7 +151,7 @@ def test_passives_missing_vector(tmp_path):
     path = tmp_path / "code15.txt"
     path.write_text(path.read_text().replace("v(c5)", "v(c6)"))
     with pytest.raises(blocks.BlockError, match=r"no vector v\(c5\)"):
-        bandpass.passives(tmp_path)
+        blocks.node_passives(tmp_path, ("out", "c5"))
 
 
 # model log
