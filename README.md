@@ -23,9 +23,12 @@ Over the four corners, from `signoff run signoff/bluebiquad.toml` on commit bbcd
 | band-pass | `bluebiquad_bp` | 0.99 to 1.022 | -0.403 to 0.272 | 102 to 123 uVrms | 2.05 to 2.63 (1 MHz, 100 mV) | 220.4 |
 <!-- end of results filters -->
 
-G is 1 / 20 kOhm and every C is a node capacitor of about 8 pF with its bank. f0 = G / (2 pi C) with
-Q = 0.5 in the low-pass filters, and it is the frequency where the phase has moved 90 degrees from its
-DC value. The band-pass's centre is where its phase has moved 90 degrees from its low-frequency value.
+G is 1 / 20 kOhm and every C is a node capacitor of about 8 pF with its bank. With ideal followers the
+low-pass filters have f0 = G / (2 pi C) and Q = 0.5. f0 is the frequency where the phase has moved 90
+degrees from its DC value. In `bluebiquad` the followers' lag adds phase without a matching fall in
+magnitude, which moves the 90 degree point below G / (2 pi C). After trim its gain at f0 is therefore
+less than 6 dB below DC, and its -3 dB point lies above 0.64 f0. The band-pass's centre is where its
+phase has moved 90 degrees from its low-frequency value.
 The banks (trim3..trim0 and a half-unit fine bit, trimf) trim f0 or the centre to 1.00 MHz.
 
 The conveyor is drawn, DRC and LVS clean, and every row below simulates it extracted in both of its

@@ -3,13 +3,15 @@
 bluebiquad is one channel of a second-order low-pass baseband filter for the I and Q paths of a low-IF
 receiver, placed between the mixer and the ADC, in SKY130 at 1.8 V. Two dual-X second-generation
 current conveyors (DXCCII) form two lossy integrators, each with a 20 kOhm res_high_po resistor and a
-MIM capacitor, so that
+MIM capacitor. With ideal followers the filter is
 
     Vout/Vin = -G^2 / (sC + G)^2,   f0 = G / (2 pi C),   Q = 0.5
 
-f0 is the frequency where the phase has moved 90 degrees from its DC value of 180 degrees. A binary
-bank in each capacitor (four bits and a half-unit fine bit) trims f0 to 1.00 MHz. The filter has no
-logic: the trim code and the enable are pins.
+f0 is the frequency where the phase has moved 90 degrees from its DC value of 180 degrees. The
+followers' lag adds phase without a matching fall in magnitude, which moves this point below
+G / (2 pi C). After trim the gain at f0 is therefore less than 6 dB below DC, and the -3 dB point lies
+above 0.64 f0. A binary bank in each capacitor (four bits and a half-unit fine bit) trims f0 to
+1.00 MHz. The filter has no logic: the trim code and the enable are pins.
 
 ## Block diagram
 
@@ -229,7 +231,13 @@ tied low the filter is the 4-bit filter of every other row.
 f0 drifts with temperature, because res_high_po has a positive coefficient and the followers' lag
 grows as the die warms. A code found once at 27 C does not hold the 4% window over -20 to 85 C (the
 drift row of the margins table), so the search must be run in the system at its operating temperature
-against its reference clock, and again when the temperature has moved.
+against its reference clock. It must be run again before the die temperature has moved 3 C from that
+of the last search with the 4-bit code, or 10 C with the 5-bit code. These moves are bounded from the
+extracted run of `signoff run signoff/bluebiquad.toml` on commit bbcd50f. With the code found at 27 C
+and 1.80 V, f0 stayed within 7.8% of 1 MHz at -20 and 85 C and at 1.71 and 1.89 V (the drift row,
+largest at tt). Taking its error at 27 C as at most the largest half step of the trim table, 3.1%, f0
+moved at most 10.9% over 47 C or more, which is 0.23% per degree if the drift is linear. A search leaves f0 within 3.1% of 1 MHz with the
+4-bit code and 1.6% with the 5-bit code, so 0.9% and 2.4% of the window remain for drift.
 
 ## Start-up and code changes
 
