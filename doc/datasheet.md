@@ -236,8 +236,9 @@ of the last search with the 4-bit code, or 10 C with the 5-bit code. These moves
 extracted run of `signoff run signoff/bluebiquad.toml` on commit bbcd50f. With the code found at 27 C
 and 1.80 V, f0 stayed within 7.8% of 1 MHz at -20 and 85 C and at 1.71 and 1.89 V (the drift row,
 largest at tt). Taking its error at 27 C as at most the largest half step of the trim table, 3.1%, f0
-moved at most 10.9% over 47 C or more, which is 0.23% per degree if the drift is linear. A search leaves f0 within 3.1% of 1 MHz with the
-4-bit code and 1.6% with the 5-bit code, so 0.9% and 2.4% of the window remain for drift.
+moved at most 10.9% over 47 C or more, which is 0.23% per degree if the drift is linear. A search
+leaves f0 within 3.1% of 1 MHz with the 4-bit code and 1.6% with the 5-bit code, so 0.9% and 2.4% of
+the window remain for drift.
 
 ## Start-up and code changes
 
