@@ -11,7 +11,8 @@ the specification. R9 to R16 come from a review of the receiver margins as built
 no part in that work and was given the specification, the plan and a description of its three changes
 to the architecture (the conveyor's output stage, the bias network and the plate restore). It worked
 on the tree of commit abed823, by hand calculation from the kit's model files and by scratch benches
-of its own, which are not kept in the project.
+of its own, which are not kept in the project. V9 comes from the review of the margins and the
+variants.
 
 Figures named "margins run" come from ``signoff run signoff/bluebiquad.toml`` in ``.ci/run`` on a clean
 clone of commit 5835de3, at the four corners tt, ss_cold, ss_hot and ff_cold, with the redrawn conveyor
@@ -155,9 +156,8 @@ their rows and in doc/failures.rst.
        bank_step.
      - medium
      - Not met. The model prints half_step_pct over the whole spread. Three attempts within the bank are
-       in the table below. signoff reads each out_of_reach entry of the locked row as a file of records
-       and refuses the lock's written ones, so the row stays in signoff/pending with a reason that
-       starts with 'tool:'.
+       in the table below, each also in its own record under doc/attempts/, which the locked row names
+       as out of reach. The row stays printed as unmet in signoff/pending.
      - row bank_step, model bench. Margins run: 2.92% tt, 3.15% ss_cold, 2.94% ss_hot, 2.86% ff_cold,
        each near code 0. The fine bit (trimf, half a unit) makes a 5-bit code, and row bank_step_fine
        reads 1.42% to 1.57% (variants run), with f0_trimmed_fine 0.995 to 1.012 MHz in transistors.
@@ -332,6 +332,13 @@ their rows and in doc/failures.rst.
      - low
      - Updated.
      - reading of the files.
+   * - V9
+     - The lock's bank_step row listed its attempts as sentences, and signoff reads each out_of_reach
+       entry as the path of a record file, so the row could not be marked out of reach.
+     - low
+     - The lock names three record files, doc/attempts/bank_step_1.rst to bank_step_3.rst, which hold
+       the attempts of the trim step table. The pending reason no longer starts with 'tool:'.
+     - row bank_step in ``signoff run signoff/bluebiquad.toml``.
 
 Trim step attempts
 ------------------

@@ -519,7 +519,7 @@ doc/design_review.rst. `make gds` builds the layout alone.
 signoff/pending lists what is not met, with reasons, and the parts of the plan that are not built yet
 (the drawing of every block and of the whole channel). bank_step is measured by the model and missed
 at every corner: with one shared 4-bit linear code the half step near code 0 stays above 2%, which
-three recorded attempts in doc/design_review.rst confirm. The fine bit's 5-bit code meets 2%
+three recorded attempts in doc/attempts/ confirm. The fine bit's 5-bit code meets 2%
 (bank_step_fine). The supply rejection row and the band-pass's distortion at 1 MHz (thd_bp) are
 missed too, with their attempts in doc/failures.rst. doc/failures.rst records the failures met on the
 way and doc/design_review.rst the review findings with their status.
